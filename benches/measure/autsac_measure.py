@@ -1,0 +1,195 @@
+"""Waveform readings of the Autsac channel benches."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+    names = [name.lower() for name in header]
+    table = {}
+    for column in columns:
+        if column.lower() not in names:
+            raise MeasureError(f"{path}: no column {column}")
+        table[column] = data[:, names.index(column.lower())]
+    if np.any(np.diff(table[columns[0]]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
+
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level, rising (edge = +1) or falling (edge = -1)."""
+    above = value > level
+    if edge > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, at):
+    return np.interp(at, time, value)
+
+
+def strobes(time, clk, en, vdd):
+    """Rising clock edges with en high."""
+    edges = crossings(time, clk, vdd / 2, +1)
+    return edges[sample(time, en, edges) > vdd / 2]
+
+
+def first_one(time, dout, strobe_times, vdd, settle):
+    """Index of the first strobe whose decision, read settle seconds after it, is 1."""
+    if len(strobe_times) == 0:
+        raise MeasureError("no strobe with en high")
+    decisions = sample(time, dout, strobe_times + settle) > vdd / 2
+    ones = np.nonzero(decisions)[0]
+    if len(ones) == 0:
+        raise MeasureError(f"no crossing in {len(strobe_times)} strobes")
+    return int(ones[0])
+
+
+def logic_code(time, bits, valid, vdd):
+    """Code held by the control logic once valid has risen; bits are listed MSB first."""
+    rises = crossings(time, valid, vdd / 2, +1)
+    if len(rises) == 0:
+        raise MeasureError("valid never rose")
+    at = min(rises[0] + 2e-9, time[-1])
+    code = 0
+    for bit in bits:
+        level = sample(time, bit, at)
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise MeasureError("code bit between levels")
+        code = 2 * code + int(level > vdd / 2)
+    return code
+
+
+def reading(path, vdd, period=20e-9):
+    """Threshold reading of one conversion: the ramp level at the first strobe that returned 1.
+
+    A reading whose first strobe already returns 1, or that never crosses, is an error, so that a
+    window's end is never reported as a threshold.
+    """
+    bits = [f"c{index}" for index in range(9, -1, -1)]
+    table = load(path, ["time", "clk", "en", "dout", "ramp", "valid"] + bits)
+    time = table["time"]
+    edges = strobes(time, table["clk"], table["en"], vdd)
+    index = first_one(time, table["dout"], edges, vdd, 0.8 * period)
+    if index == 0:
+        raise MeasureError("first strobe already returned 1 (reading pinned at window start)")
+    code = logic_code(time, [table[bit] for bit in bits], table["valid"], vdd)
+    if code != index:
+        raise MeasureError(f"logic stored {code}, latch first returned 1 at strobe {index}")
+    return {"strobe": index, "level": float(sample(time, table["ramp"], edges[index])), "time": float(edges[index])}
+
+
+def decision_delay(path, vdd, threshold):
+    """Time from the ramp crossing threshold (falling) to the next rising edge of dout."""
+    table = load(path, ["time", "ramp", "dout"])
+    time = table["time"]
+    cross = crossings(time, table["ramp"], threshold, -1)
+    if len(cross) == 0:
+        raise MeasureError("ramp never crosses the threshold")
+    rises = crossings(time, table["dout"], vdd / 2, +1)
+    rises = rises[rises > cross[0]]
+    if len(rises) == 0:
+        raise MeasureError("no dout edge after the crossing")
+    return float(rises[0] - cross[0])
+
+
+def mean_current(path, start, stop):
+    """Mean of the supply current column between two times."""
+    table = load(path, ["time", "idd"])
+    time, current = table["time"], table["idd"]
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("averaging window outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if len(values) == 0:
+        raise MeasureError("nothing to compare")
+    return max(values, key=abs)
+
+
+def fail(message):
+    print(f"measure error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env_float(name):
+    value = os.environ.get(name)
+    if value is None:
+        fail(f"{name} is not set")
+    try:
+        number = float(value)
+    except ValueError:
+        fail(f"{name} = {value!r} is not a number")
+    if not math.isfinite(number):
+        fail(f"{name} is not finite")
+    return number
+
+
+def settle_time(time, value, final_time, tolerance):
+    """Last time before final_time at which value lies further than tolerance from its value there."""
+    if not (time[0] < final_time <= time[-1]):
+        raise MeasureError("settling reference outside the run")
+    final = sample(time, value, final_time)
+    early = time < final_time
+    outside = np.nonzero(early & (np.abs(value - final) > tolerance))[0]
+    if len(outside) == 0:
+        return float(time[0])
+    return float(time[outside[-1] + 1])
+
+
+def setup_lines(log_path, tag):
+    """Fields of the lines that the deck echoed as 'TAG key value key value ...'."""
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: no such file")
+    found = []
+    with open(log_path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0] != tag:
+                continue
+            if len(fields) % 2 != 1:
+                raise MeasureError(f"{log_path}: odd setup line {line.strip()!r}")
+            try:
+                found.append({fields[i]: float(fields[i + 1]) for i in range(1, len(fields), 2)})
+            except ValueError:
+                raise MeasureError(f"{log_path}: setup value not a number in {line.strip()!r}")
+    if not found:
+        raise MeasureError(f"{log_path}: no '{tag}' line")
+    return found

@@ -1,0 +1,41 @@
+* autsac_chain
+.include autsac_stage.spice
+.subckt autsac_chain bpp bpn vref tstep tstepn azb1 azb2 azb3 outp outn nbias pbias vdd vss
+
+* input capacitors
+* Cpix and Cramp 11x11 um, 250 fF each, top plates on the stage-1 inputs
+XCPIXP g1p bpp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCPIXN g1n bpn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRAMPP g1p vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCRAMPN g1n vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Ct 1x1 um: the smallest MIM, 2.76 fF, gives about 20 mV at the input for a full-swing step
+XCTP g1p tstep sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCTN g1n tstepn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* 10x10 um to vss brings alpha down to about 0.35, so the g1p peak at code 1023 stays under the ff_hot ceiling
+XCALP g1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCALN g1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* stage 1
+XST1 g1p g1n o1p o1n azb1 nbias pbias vdd vss autsac_stage
+
+* coupling to stage 2
+* 4.8x4.8 um, 50 fF: keeps tau_rel under 10 ns at ss_hot, with a coupling loss near 0.83
+XCC1P g2p o1p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XCC1N g2n o1n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XST2 g2p g2n o2p o2n azb2 nbias pbias vdd vss autsac_stage
+
+* coupling to stage 3
+* same 50 fF as into stage 2
+XCC2P g3p o2p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XCC2N g3n o2n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XST3 g3p g3n outp outn azb3 nbias pbias vdd vss autsac_stage
+
+* wiring
+* These stand for the routing of the input and coupling nets.
+CWG1P g1p vss 2f
+CWG1N g1n vss 2f
+CWG2P g2p vss 1f
+CWG2N g2n vss 1f
+CWG3P g3p vss 1f
+CWG3N g3n vss 1f
+.ends autsac_chain
