@@ -1,5 +1,6 @@
 autsac latch: decision delay, kickback, supply current and enable behaviour
 .include ../cells/autsac_latch.spice
+.include ../cells/autsac_bias.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -24,8 +25,12 @@ ven enx 0 pwl(0 0 22n 0 22.1n {vdd} 82n {vdd} 82.1n 0 122n 0 122.1n {vdd} 262n {
 + 275n 0 275.1n {vdd})
 ren enx en 1k
 
+* bias from the channel's mirror
+ibias vddl nbias 2u
+xbias nbias pbias vddl 0 autsac_bias
+
 * device under test
-xdut inp inn clk en dout vddl 0 autsac_latch
+xdut inp inn clk en nbias dout vddl 0 autsac_latch
 cdout dout 0 5f
 
 .control

@@ -17,7 +17,7 @@ xstagger az tsel1 tsel0 dcode2 dcode1 dcode0 azb1 azb2 azb3 tz3 tstep tstepn ibi
 xchain bpp bpn vref tstep tstepn azb1 azb2 azb3 outp outn ibias pbias vdd vss autsac_chain
 
 * dout is 1 once the ramp has fallen below the pixel level, when outn rises above outp
-xlatch outn outp clk en dout vdd vss autsac_latch
+xlatch outn outp clk en ibias dout vdd vss autsac_latch
 
 * Estimated wire loads
 cw_clk clk vss 15f

@@ -1,5 +1,5 @@
 * autsac_latch
-.subckt autsac_latch inp inn clk en dout vdd vss
+.subckt autsac_latch inp inn clk en nbias dout vdd vss
 
 * clock input buffer
 XMPC1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, one gate load for the logic
@@ -28,10 +28,20 @@ XMNS2 ns1 enl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1
 XMPS3 strobe strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ twice minimum for the tail and four reset gates, about 5 fF
 XMNS3 strobe strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, the falling edge only resets
 
+* input preamplifier
+* The strong-arm pair kicks its gates by half a volt at every strobe and reset. Fed straight from stage 3,
+* that kick pumped charge onto the held stage-3 inputs (about 2 mV a clock there, 6 mV at the input), so
+* the latch is fed through this small diode-loaded pair, which takes the kick on its own outputs.
+XMPT ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the 2 uA unit of the bias mirror
+XMPP pren inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small gate, so little of the kick couples back through Cgd
+XMPN prep inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMPP
+XMPLP prep prep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode load, gain near 2 and outputs near vdd - 0.6 V for the latch pair
+XMPLN pren pren vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMPLP
+
 * strong-arm latch
 XMT ntail tailg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long and narrow, so the tail node sags little before the decision
-XMIP dp inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um2 of gate keeps the pair near 4 mV sigma, lvt for headroom at 0.9 V common mode
-XMIN dn inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XMIP
+XMIP dp prep ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um2 of gate keeps the pair near 4 mV sigma, lvt for headroom at 0.9 V common mode
+XMIN dn pren ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XMIP
 XMLNP xp xn dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum keeps the switched charge low
 XMLNN xn xp dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMLNP
 XMLPP xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum keeps the switched charge low

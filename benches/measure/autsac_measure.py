@@ -92,14 +92,19 @@ def logic_code(time, bits, valid, vdd):
     return code
 
 
-def reading(path, vdd, period=20e-9):
-    """Threshold reading of one conversion: the ramp level at the first strobe that returned 1.
+def reading(path, vdd, start, stop, period=20e-9):
+    """Threshold reading of the conversion between two times: the ramp at the first strobe that returned 1.
 
     A reading whose first strobe already returns 1, or that never crosses, is an error, so that a
-    window's end is never reported as a threshold.
+    window's end is never reported as a threshold. The code that the logic stored must equal the
+    latch's strobe count.
     """
     bits = [f"c{index}" for index in range(9, -1, -1)]
     table = load(path, ["time", "clk", "en", "dout", "ramp", "valid"] + bits)
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("conversion outside the run")
+    table = {name: column[inside] for name, column in table.items()}
     time = table["time"]
     edges = strobes(time, table["clk"], table["en"], vdd)
     index = first_one(time, table["dout"], edges, vdd, 0.8 * period)
@@ -109,6 +114,22 @@ def reading(path, vdd, period=20e-9):
     if code != index:
         raise MeasureError(f"logic stored {code}, latch first returned 1 at strobe {index}")
     return {"strobe": index, "level": float(sample(time, table["ramp"], edges[index])), "time": float(edges[index])}
+
+
+def release_time(path, vdd, start, stop, tolerance):
+    """Time from az falling after start to bpp settling within tolerance of its value at stop."""
+    table = load(path, ["time", "az", "bpp"])
+    time = table["time"]
+    falls = crossings(time, table["az"], vdd / 2, -1)
+    falls = falls[(falls > start) & (falls < stop)]
+    if len(falls) == 0:
+        raise MeasureError("az never fell")
+    inside = time >= falls[0]
+    settled = settle_time(time[inside], table["bpp"][inside], stop, tolerance)
+    used = settled - falls[0]
+    if used <= 0:
+        raise MeasureError("bpp settled before auto-zero ended")
+    return used
 
 
 def decision_delay(path, vdd, threshold):

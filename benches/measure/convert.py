@@ -1,5 +1,6 @@
-"""Code error, supply current and release-phase margin of the convert bench."""
+"""Codes, supply current and release-phase margin of the convert bench."""
 
+import math
 import os
 import sys
 
@@ -7,41 +8,40 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import autsac_measure as measure
 
 IBIAS = 2e-6
-STROBE0 = 1150e-9
-FULL_COUNT = 1024 * 20e-9
-RELEASE_PHASE = 400e-9
+CLOCK = 20e-9
+STROBE0 = 56 * CLOCK
+PRESET = 52 * CLOCK
+RELEASE_PHASE = 20 * CLOCK
+FULL_COUNT = 1024 * CLOCK
+WINDOW_LEAD = 64
 
 
 def main(folder):
-    cases = measure.setup_lines(os.path.join(folder, "run.log"), "conversion")
+    log = os.path.join(folder, "run.log")
+    setup = measure.setup_lines(log, "setup")[0]
+    cases = measure.setup_lines(log, "conversion")
     if len(cases) != 3:
         raise measure.MeasureError(f"{len(cases)} conversions in the log, expected 3")
-    errors = []
-    for case in cases:
-        path = os.path.join(folder, f"conversion{int(case['case'])}.txt")
-        result = measure.reading(path, case["vdd"])
-        code = int(case["window"]) + result["strobe"]
-        errors.append(code - case["ideal"])
+    vdd, period, first = setup["vdd"], setup["period"], setup["first"]
+    path = os.path.join(folder, "conversions.txt")
+
+    for number, case in enumerate(cases):
+        start = first + number * period
+        window = math.floor(case["ideal"]) - WINDOW_LEAD
+        result = measure.reading(path, vdd, start + PRESET, start + period)
+        code = window + result["strobe"]
         print(f"code = {code}")
         print(f"code_err_lsb = {code - case['ideal']:.2f}")
 
-    # Supply current over a whole conversion: the first case's set-up and its count window stand for
-    # the 56 clocks before strobe 0 and the 1024 counts that follow
-    path = os.path.join(folder, "conversion1.txt")
-    setup = measure.mean_current(path, 30e-9, STROBE0)
-    counting = measure.mean_current(path, STROBE0, STROBE0 + 120 * 20e-9)
-    whole = (setup * (STROBE0 - 30e-9) + counting * FULL_COUNT) / (STROBE0 - 30e-9 + FULL_COUNT)
+    # A whole conversion is the first case's 56 set-up clocks and 1024 counts at its counting current
+    setup_current = measure.mean_current(path, first, first + STROBE0)
+    counting = measure.mean_current(path, first + STROBE0, first + STROBE0 + 50 * CLOCK)
+    whole = (setup_current * STROBE0 + counting * FULL_COUNT) / (STROBE0 + FULL_COUNT)
     print(f"idd_ua = {(whole + IBIAS) * 1e6:.2f}")
 
-    vdd = measure.setup_lines(os.path.join(folder, "run.log"), "release")[0]["vdd"]
-    table = measure.load(os.path.join(folder, "release.txt"), ["time", "az", "bpp"])
-    release = measure.crossings(table["time"], table["az"], vdd / 2, -1)
-    if len(release) == 0:
-        raise measure.MeasureError("az never fell")
-    settled = measure.settle_time(table["time"], table["bpp"], table["time"][-1], 0.1e-3)
-    used = settled - release[0]
-    if used <= 0:
-        raise measure.MeasureError("bpp settled before auto-zero ended")
+    # Fourth conversion, delay code 7: az falling to bpp settled at the ramp, before the preset move
+    start = first + 3 * period
+    used = measure.release_time(path, vdd, start, start + PRESET, 0.1e-3)
     print(f"release_used_ns = {used * 1e9:.1f}")
     print(f"release_margin = {RELEASE_PHASE / used:.2f}")
 
