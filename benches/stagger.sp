@@ -1,120 +1,189 @@
-autsac_stagger testbench
+autsac stagger: release delays against the chain's own release tau, test step timing, supply current
 .include ../cells/autsac_bias.spice
+.include ../cells/autsac_chain.spice
 .include ../cells/autsac_stagger.spice
-
-.param d2=1 d1=0 d0=0 s1=0 s0=1
 
 * supplies, bias and reference levels
 vdd vdd 0 {vdd}
 vstag vdds 0 {vdd}
 vmid mid 0 {vdd/2}
-vaz vaz 0 1.2
+vref vref 0 1.2
 ibias vdd nbias 2u
 xbias nbias pbias vdd 0 autsac_bias
 
-* logic inputs through a 1 kohm driver, 100 ps edges
-vaz0 azsrc 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 760n 0 760.1n {vdd} 1400n {vdd} 1400.1n 0)
+* auto-zero pulses
+* One conversion frame is 640 ns of auto-zero and 400 ns of release, twelve frames in one run.
+* Frames 0 to 7 walk the codes 0 to 7 with TSEL = 00. Frame 8 repeats code 7 with a 5 mV step on
+* bpp 5 ns after AZ falls, so frame 8 minus frame 7 is the bare release response of stage 1.
+* Frames 9, 10 and 11 hold the default code with TSEL = 01, 10 and 11.
+vazsrc azsrc 0 pwl(0 {vdd} 640n {vdd} 640.1n 0 1040n 0 1040.1n {vdd} 1680n {vdd} 1680.1n 0 2080n 0
++ 2080.1n {vdd} 2720n {vdd} 2720.1n 0 3120n 0 3120.1n {vdd} 3760n {vdd} 3760.1n 0 4160n 0 4160.1n {vdd}
++ 4800n {vdd} 4800.1n 0 5200n 0 5200.1n {vdd} 5840n {vdd} 5840.1n 0 6240n 0 6240.1n {vdd} 6880n {vdd}
++ 6880.1n 0 7280n 0 7280.1n {vdd} 7920n {vdd} 7920.1n 0 8320n 0 8320.1n {vdd} 8960n {vdd} 8960.1n 0
++ 9360n 0 9360.1n {vdd} 10000n {vdd} 10000.1n 0 10400n 0 10400.1n {vdd} 11040n {vdd} 11040.1n 0
++ 11440n 0 11440.1n {vdd} 12080n {vdd} 12080.1n 0 12480n 0 12480.1n {vdd})
 raz azsrc az 1k
-vd2 dsrc2 0 {d2*vdd}
-vd1 dsrc1 0 {d1*vdd}
-vd0 dsrc0 0 {d0*vdd}
-vs1 ssrc1 0 {s1*vdd}
-vs0 ssrc0 0 {s0*vdd}
-rd2 dsrc2 dcode2 1k
-rd1 dsrc1 dcode1 1k
+
+* code and test select, changed halfway through each auto-zero phase
+vd0 dsrc0 0 pwl(0 0 1360n 0 1360.1n {vdd} 2400n {vdd} 2400.1n 0 3440n 0 3440.1n {vdd} 4480n {vdd}
++ 4480.1n 0 5520n 0 5520.1n {vdd} 6560n {vdd} 6560.1n 0 7600n 0 7600.1n {vdd} 9680n {vdd} 9680.1n 0)
+vd1 dsrc1 0 pwl(0 0 2400n 0 2400.1n {vdd} 4480n {vdd} 4480.1n 0 6560n 0 6560.1n {vdd} 9680n {vdd}
++ 9680.1n 0)
+vd2 dsrc2 0 pwl(0 0 4480n 0 4480.1n {vdd})
+vs0 ssrc0 0 pwl(0 0 9680n 0 9680.1n {vdd} 10720n {vdd} 10720.1n 0 11760n 0 11760.1n {vdd})
+vs1 ssrc1 0 pwl(0 0 10720n 0 10720.1n {vdd})
 rd0 dsrc0 dcode0 1k
-rs1 ssrc1 tsel1 1k
+rd1 dsrc1 dcode1 1k
+rd2 dsrc2 dcode2 1k
 rs0 ssrc0 tsel0 1k
+rs1 ssrc1 tsel1 1k
+
+* pixel side held at vref, with the step of frame 8
+vbpp bppsrc 0 pwl(0 1.2 8965n 1.2 8965.1n 1.205 9500n 1.205 9500.1n 1.2)
+rbpp bppsrc bpp 1k
+rbpn vref bpn 1k
 
 xdut az tsel1 tsel0 dcode2 dcode1 dcode0 azb1 azb2 azb3 tz3 tstep tstepn nbias pbias vdds 0 autsac_stagger
+xchain bpp bpn vref tstep tstepn azb1 azb2 azb3 outp outn nbias pbias vdd 0 autsac_chain
 
-* switch gate loads, two auto-zero switches and wiring per line
-xl1a vaz azb1 vaz vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xl1b vaz azb1 vaz vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xl2a vaz azb2 vaz vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xl2b vaz azb2 vaz vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xl3a vaz azb3 vaz vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xl3b vaz azb3 vaz vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* wiring and the loads outside the chain
 cw1 azb1 0 10f
 cw2 azb2 0 10f
 cw3 azb3 0 10f
-
-* sampler input, test capacitors and their wiring
-ctz tz3 0 5f
-xct vaz tstep sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xctn vaz tstepn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 cwt tstep 0 10f
 cwtn tstepn 0 10f
+ctz tz3 0 5f
+cloadp outp 0 10f
+cloadn outn 0 10f
 
 .control
-save v(azb1) v(azb2) v(azb3) v(tstep) v(mid) i(vstag)
+* switch-off levels of stage 1 at the auto-zero point
+op
+let vaz = v(xchain.g1p)
+let offp = vaz - abs(@m.xchain.xst1.xmswpp.msky130_fd_pr__pfet_01v8_lvt[vth])
+let offn = vaz + @m.xchain.xst1.xmswnp.msky130_fd_pr__nfet_01v8_lvt[vth]
+let high = 0.9*v(vdd)
+set offp_s = "$&offp"
+set offn_s = "$&offn"
+set high_s = "$&high"
 
-* code sweep with tsel = 01
+save v(azb1) v(azb2) v(azb3) v(tstep) v(mid) i(vstag) v(xchain.xst1.az)
++ v(xchain.o1p) v(xchain.o1n) v(xchain.g1p) v(xchain.g1n)
+tran 0.1n 12490n
+set tranplot = $curplot
+
+* delays per code, frames 0 to 7
+let td = vector(8)
+let tdsecond = vector(8)
+let fall = vector(8)
 foreach k 0 1 2 3 4 5 6 7
-  let kk = $k
-  let b2 = floor(kk/4)
-  let b1 = floor((kk - 4*b2)/2)
-  let b0 = kk - 4*b2 - 2*b1
-  alterparam d2 = $&b2
-  alterparam d1 = $&b1
-  alterparam d0 = $&b0
-  reset
-  if kk = 4
-    tran 0.1n 1450n
-  else
-    tran 0.5n 1450n
-  end
-  meas tran t1 when v(azb1)=v(mid) rise=1
-  meas tran t2 when v(azb2)=v(mid) rise=1
-  meas tran t3 when v(azb3)=v(mid) rise=1
-  meas tran f1 when v(azb1)=v(mid) fall=1 td=700n
-  meas tran f3 when v(azb3)=v(mid) fall=1 td=700n
-  let td = (t2 - t1)*1e9
-  let tdb = (t3 - t2)*1e9
-  let fall = (f3 - f1)*1e9
-  echo "td{$k}_ns = $&td"
-  echo "tdsecond{$k}_ns = $&tdb"
-  echo "fall{$k}_ns = $&fall"
-  if kk = 7
-    let span = (t3 - t1)*1e9
-    echo "span7_ns = $&span"
-  end
-  if kk = 4
-    meas tran ts when v(tstep)=v(mid) fall=1
-    let lag = (ts - t1)*1e9
-    let ratio = lag/td
-    echo "tstep_lag_ns = $&lag"
-    echo "tstep_lag_ratio = $&ratio"
-    let isup = -i(vstag)*1e6
-    meas tran iavg avg isup from=200n to=1400n
-    echo "idd_ua = $&iavg"
-  end
-  destroy all
+  let edge = $k + 1
+  meas tran t1 when v(azb1)=v(mid) rise=$&edge
+  meas tran t2 when v(azb2)=v(mid) rise=$&edge
+  meas tran t3 when v(azb3)=v(mid) rise=$&edge
+  meas tran f1 when v(azb1)=v(mid) fall=$&edge
+  meas tran f3 when v(azb3)=v(mid) fall=$&edge
+  let td[$k] = (t2 - t1)*1e9
+  let tdsecond[$k] = (t3 - t2)*1e9
+  let fall[$k] = (f3 - f1)*1e9
 end
+let span7 = (t3 - t1)*1e9
+set edge7_s = "$&t2"
 
-* tsel = 10 at the default code
-alterparam d2 = 1
-alterparam d1 = 0
-alterparam d0 = 0
-alterparam s1 = 1
-alterparam s0 = 0
-reset
-tran 0.1n 1450n
-meas tran t3 when v(azb3)=v(mid) rise=1
+* supply current over the whole default-code frame
+let isup = -i(vstag)*1e6
+meas tran idd avg isup from=4160n to=5200n
+
+* test step on TZ1, frame 9
+meas tran t1s when v(azb1)=v(mid) rise=10
+meas tran t2s when v(azb2)=v(mid) rise=10
 meas tran ts when v(tstep)=v(mid) fall=1
-let lag3 = (ts - t3)*1e9
-echo "tstep_tz3_lag_ns = $&lag3"
-destroy all
-
-* tsel = 00 and 11 hold tstep low
-foreach sel 0 1
-  alterparam s1 = $sel
-  alterparam s0 = $sel
-  reset
-  tran 0.5n 1450n
-  meas tran tsmax max v(tstep)
-  echo "tstep_off{$sel}{$sel}_max_v = $&tsmax"
-  destroy all
+meas tran tsstart when v(tstep)=$high_s fall=1
+meas tran toffp when v(azb1)=$offp_s rise=10
+meas tran toffn when v(xchain.xst1.az)=$offn_s fall=10
+let lag = (ts - t1s)*1e9
+let share = (ts - t1s)/(t2s - t1s)
+let toff = toffp
+if toffn > toff
+  let toff = toffn
 end
+let afteroff = (tsstart - toff)*1e9
+
+* test step on TZ3, frame 10
+meas tran t3s when v(azb3)=v(mid) rise=11
+meas tran ts3 when v(tstep)=v(mid) fall=2
+let lag3 = (ts3 - t3s)*1e9
+
+* TSEL = 00 in frames 0 to 8 and 11 in frame 11 hold the step low
+meas tran off00 max v(tstep) from=0 to=9400n
+meas tran off11 max v(tstep) from=11800n to=12480n
+
+* release tau of stage 1
+* Frame 8 minus frame 7, 1040 ns apart, leaves stage 1's response to the bpp step alone, with
+* its own injection and the stage-2 release removed. The response opens with a jump of about
+* 15 % fed through the pair's gate-drain capacitance, so the tau is fitted on the tail between
+* the 50 % and 90 % points instead of read as a 63 % time. The final value is taken 1 ns before
+* TZ2 of frame 7.
+linearize v(xchain.o1p) v(xchain.o1n) v(xchain.g1p) v(xchain.g1n)
+let dt = 0.1e-9
+let shift = 1040e-9/dt
+let first = floor(7920e-9/dt)
+let last = floor(($edge7_s - 1e-9)/dt)
+let out7 = v(xchain.o1p)[first,last] - v(xchain.o1n)[first,last]
+let out8 = v(xchain.o1p)[first+shift,last+shift] - v(xchain.o1n)[first+shift,last+shift]
+let in7 = v(xchain.g1p)[first,last] - v(xchain.g1n)[first,last]
+let in8 = v(xchain.g1p)[first+shift,last+shift] - v(xchain.g1n)[first+shift,last+shift]
+let dout = out8 - out7
+let din = in8 - in7
+let n = length(dout)
+let yout = dout[n-1]
+let yin = din[n-1]
+let k = 1
+let half = -1
+let most = -1
+while k < n
+  if half < 0
+    if dout[k] >= 0.5*yout
+      let half = k - 1 + (0.5*yout - dout[k-1])/(dout[k] - dout[k-1])
+    end
+  end
+  if most < 0
+    if dout[k] >= 0.9*yout
+      let most = k - 1 + (0.9*yout - dout[k-1])/(dout[k] - dout[k-1])
+      break
+    end
+  end
+  let k = k + 1
+end
+let taurel = (most - half)*dt*1e9/ln(5)
+let gain1 = yout/yin
+set taurel_s = "$&taurel"
+set gain1_s = "$&gain1"
+setplot $tranplot
+
+echo "tau_rel_ns = $taurel_s"
+echo "release_gain1 = $gain1_s"
+foreach k 0 1 2 3 4 5 6 7
+  let first = td[$k]
+  let second = tdsecond[$k]
+  let shortest = first
+  if second < shortest
+    let shortest = second
+  end
+  let ratio = shortest/$taurel_s
+  let edges = fall[$k]
+  echo "td{$k}_ns = $&first"
+  echo "tdsecond{$k}_ns = $&second"
+  echo "ratio{$k} = $&ratio"
+  echo "fall{$k}_ns = $&edges"
+end
+echo "span7_ns = $&span7"
+echo "tstep_lag_ns = $&lag"
+echo "tstep_lag_share = $&share"
+echo "tstep_after_off_ns = $&afteroff"
+echo "tstep_tz3_lag_ns = $&lag3"
+echo "tstep_off00_max_v = $&off00"
+echo "tstep_off11_max_v = $&off11"
+echo "idd_ua = $&idd"
 .endc
 .end

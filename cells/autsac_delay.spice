@@ -3,15 +3,17 @@
 
 .subckt autsac_delay in out isrc idle dcode2 dcode1 dcode0 vdd vss
 
+* PMOS logic is 0.18 um long, because off devices at 0.15 um leak up to 0.2 uA at ff_hot.
+
 * input inverter and ramp reset
-XMIP inb in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ reset gate and the output NOR
+XMIP inb in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ reset gate and the output NOR
 XMIN inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum device
 XMRST ramp inb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ empties 100 fF from vdd in about 1 ns and overpowers XMHOLD
 
 * charge switch and its control
 XMCHG ramp idle isrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ matched to the dump switch so the source node hardly moves
-XMGP1 idle in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
-XMGP2 idle trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
+XMGP1 idle in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
+XMGP2 idle trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
 XMGN1 idle in gstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
 XMGN2 gstack trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
 
@@ -34,8 +36,8 @@ XMHOLD ramp trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1
 * output NOR
 * The output also takes the undelayed input, so a return to auto-zero clears it at once
 * instead of waiting for the ramp reset and the trigger.
-XMOP1 onor inb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pair, twice the width for two switch gates and 10 fF of wiring
-XMOP2 out trip onor vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMOP1
+XMOP1 onor inb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pair, twice the width for two switch gates and 10 fF of wiring
+XMOP2 out trip onor vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMOP1
 XMON1 out inb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ fast return to auto-zero
 XMON2 out trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ pairs with XMON1
 

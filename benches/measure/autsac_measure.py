@@ -92,28 +92,40 @@ def logic_code(time, bits, valid, vdd):
     return code
 
 
-def reading(path, vdd, start, stop, period=20e-9):
-    """Threshold reading of the conversion between two times: the ramp at the first strobe that returned 1.
-
-    A reading whose first strobe already returns 1, or that never crosses, is an error, so that a
-    window's end is never reported as a threshold. The code that the logic stored must equal the
-    latch's strobe count.
-    """
-    bits = [f"c{index}" for index in range(9, -1, -1)]
-    table = load(path, ["time", "clk", "en", "dout", "ramp", "valid"] + bits)
+def window(table, start, stop):
+    """Rows of a loaded table between two times."""
     inside = (table["time"] >= start) & (table["time"] <= stop)
     if np.count_nonzero(inside) < 2:
-        raise MeasureError("conversion outside the run")
-    table = {name: column[inside] for name, column in table.items()}
+        raise MeasureError("window outside the run")
+    return {name: column[inside] for name, column in table.items()}
+
+
+def threshold(table, vdd, period=20e-9):
+    """The ramp at the first strobe that returned 1, and that strobe's index.
+
+    A reading whose first strobe already returns 1, or that never crosses, is an error, so that a
+    window's end is never reported as a threshold.
+    """
     time = table["time"]
     edges = strobes(time, table["clk"], table["en"], vdd)
     index = first_one(time, table["dout"], edges, vdd, 0.8 * period)
     if index == 0:
         raise MeasureError("first strobe already returned 1 (reading pinned at window start)")
-    code = logic_code(time, [table[bit] for bit in bits], table["valid"], vdd)
+    return index, float(sample(time, table["ramp"], edges[index]))
+
+
+def reading(path, vdd, start, stop, period=20e-9):
+    """Threshold reading of a logic-driven conversion between two times.
+
+    The code that the logic stored must equal the latch's strobe count.
+    """
+    bits = [f"c{index}" for index in range(9, -1, -1)]
+    table = window(load(path, ["time", "clk", "en", "dout", "ramp", "valid"] + bits), start, stop)
+    index, level = threshold(table, vdd, period)
+    code = logic_code(table["time"], [table[bit] for bit in bits], table["valid"], vdd)
     if code != index:
         raise MeasureError(f"logic stored {code}, latch first returned 1 at strobe {index}")
-    return {"strobe": index, "level": float(sample(time, table["ramp"], edges[index])), "time": float(edges[index])}
+    return {"strobe": index, "level": level}
 
 
 def release_time(path, vdd, start, stop, tolerance):
@@ -195,8 +207,8 @@ def settle_time(time, value, final_time, tolerance):
     return float(time[outside[-1] + 1])
 
 
-def setup_lines(log_path, tag):
-    """Fields of the lines that the deck echoed as 'TAG key value key value ...'."""
+def setup_words(log_path, tag):
+    """Fields of the lines that the deck echoed as 'TAG key value key value ...', as strings."""
     if not os.path.isfile(log_path):
         raise MeasureError(f"{log_path}: no such file")
     found = []
@@ -207,10 +219,18 @@ def setup_lines(log_path, tag):
                 continue
             if len(fields) % 2 != 1:
                 raise MeasureError(f"{log_path}: odd setup line {line.strip()!r}")
-            try:
-                found.append({fields[i]: float(fields[i + 1]) for i in range(1, len(fields), 2)})
-            except ValueError:
-                raise MeasureError(f"{log_path}: setup value not a number in {line.strip()!r}")
+            found.append({fields[i]: fields[i + 1] for i in range(1, len(fields), 2)})
     if not found:
         raise MeasureError(f"{log_path}: no '{tag}' line")
+    return found
+
+
+def setup_lines(log_path, tag):
+    """Setup lines as numbers."""
+    found = []
+    for words in setup_words(log_path, tag):
+        try:
+            found.append({key: float(value) for key, value in words.items()})
+        except ValueError:
+            raise MeasureError(f"{log_path}: setup value not a number in {words}")
     return found

@@ -1,0 +1,9 @@
+Autsac residual offset after auto-zero, one coarse-then-fine reading
+.include ../cells/autsac_channel.spice
+.include reading_tb.spice
+.control
+set vary = none
+set conditions = ( 0 )
+.endc
+.include reading_control.spice
+.end
