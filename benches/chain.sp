@@ -26,21 +26,40 @@ vtstepn tstepn 0 0
 
 xdut bpp bpn vref tstep tstepn azb1 azb2 azb3 outp outn nbias pbias vdd vss autsac_chain
 
-* latch input stand-in
-cloadp outp vss 10f
-cloadn outn vss 10f
+* latch preamplifier as the stage-3 load, with the strong-arm gates on its outputs
+XLPT ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XLPP pren outn ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLPN prep outp ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLPLP prep prep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLPLN pren pren vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+clatp prep vss 10f
+clatn pren vss 10f
+cwoutp outp vss 2f
+cwoutn outn vss 2f
 
 .control
 * auto-zero operating point
 op
 let vaz = v(xdut.g1p)
 let headroom = 1000*(v(xdut.xst1.tail) - @m.xdut.xst1.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
-let swod = 1000*(vaz - abs(@m.xdut.xst1.xmswpp.msky130_fd_pr__pfet_01v8_lvt[vth]))
+let swodp = 1000*(vaz - abs(@m.xdut.xst1.xmswpp.msky130_fd_pr__pfet_01v8_lvt[vth]))
 let swodn = 1000*(v(vdd) - vaz - @m.xdut.xst1.xmswnp.msky130_fd_pr__nfet_01v8_lvt[vth])
+
+* The switch is a transmission gate, so its overdrive is that of the half that carries the loop.
+let swod = swodp
+if swodn > swod
+  let swod = swodn
+end
+
+* stage current from the three tails
+let istage = 1e6*(@m.xdut.xst1.xmtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xst2.xmtail.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xst3.xmtail.msky130_fd_pr__nfet_01v8[id])
 set vaz_s = "$&vaz"
 set headroom_s = "$&headroom"
 set swod_s = "$&swod"
+set swodp_s = "$&swodp"
 set swodn_s = "$&swodn"
+set istage_s = "$&istage"
 let supply = v(vdd)
 set supply_s = "$&supply"
 
@@ -130,6 +149,9 @@ if h3n > held
   let held = h3n
 end
 let peak_margin = 1000*($supply_s - 0.1 - g1peak)
+
+* VPIX 0.1 V below range adds alpha x 0.1 V to the code-1023 peak, since the input network is linear
+let peak_margin_low = peak_margin - 100*alpha
 let held_margin = 1000*($supply_s - held)
 
 let az1 = 1000*abs(e1)
@@ -143,8 +165,10 @@ echo "alpha = $&alpha"
 echo "vaz_v = $vaz_s"
 echo "tail_headroom_mv = $headroom_s"
 echo "g1p_peak_margin_mv = $&peak_margin"
+echo "g1p_peak_margin_mv = $&peak_margin_low"
 echo "held_margin_mv = $&held_margin"
 echo "switch_overdrive_mv = $swod_s"
+echo "pmos_overdrive_mv = $swodp_s"
 echo "nmos_overdrive_mv = $swodn_s"
 echo "az_error_mv = $&az1"
 echo "az_error_mv = $&az2"
@@ -153,5 +177,6 @@ echo "tau_rel_ns = $&taurel1"
 echo "tau_rel_ns = $&taurel2"
 echo "tau_rel_ns = $&taurel3"
 echo "tau_conv_ns = $&tauconv"
+echo "stage_current_ua = $istage_s"
 .endc
 .end

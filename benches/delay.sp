@@ -15,7 +15,6 @@ let level = 0
 let threshold = 0
 let low_phase = 0
 let high_phase = 20e-9
-let worst = 0
 let have_late = 0
 let trial = 0
 let phase = 0
@@ -67,22 +66,15 @@ while trial < 8
   meas tran decided when v(dout)=$&half rise=1 from=crossing
   let strobe_index = floor((decided - 1150e-9) / 20e-9)
   let wait = decided - crossing
+  echo "trial number $&trial phase $&phase index $&strobe_index wait $&wait"
   if trial = 0
     let early_index = strobe_index
   else
     if strobe_index = early_index
       let low_phase = phase
     else
-      if strobe_index = early_index + 1
-        let high_phase = phase
-        let have_late = 1
-        if wait > worst
-          let worst = wait
-        end
-      else
-        echo "decision_slip_error = 1"
-        let trial = 99
-      end
+      let high_phase = phase
+      let have_late = 1
     end
   end
   let trial = trial + 1
@@ -94,9 +86,5 @@ while trial < 8
     let phase = 20e-9
   end
 end
-let td_ns = worst * 1e9
-let phase_ns = high_phase * 1e9
-echo "worst_phase_ns = $&phase_ns"
-echo "td_ns = $&td_ns"
 .endc
 .end

@@ -86,13 +86,20 @@ foreach k 0 1 2 3 4 5 6 7
   let td[$k] = (t2 - t1)*1e9
   let tdsecond[$k] = (t3 - t2)*1e9
   let fall[$k] = (f3 - f1)*1e9
+  if $k = 4
+    let idleafter = (5100e-9 - t3)*1e9
+  end
 end
 let span7 = (t3 - t1)*1e9
 set edge7_s = "$&t2"
 
-* supply current over the whole default-code frame
+* supply current of the default-code frame
+* A whole conversion adds the 80 ns preset and 1024 counts of 20 ns, in which the stagger sits
+* idle as it does late in the release phase, so the idle current is taken there and weighted in.
 let isup = -i(vstag)*1e6
-meas tran idd avg isup from=4160n to=5200n
+meas tran iframe avg isup from=4160n to=5200n
+meas tran iidle avg isup from=5100n to=5190n
+let idd = (iframe*1040 + iidle*(80 + 1024*20))/(1040 + 80 + 1024*20)
 
 * test step on TZ1, frame 9
 meas tran t1s when v(azb1)=v(mid) rise=10
@@ -185,5 +192,7 @@ echo "tstep_tz3_lag_ns = $&lag3"
 echo "tstep_off00_max_v = $&off00"
 echo "tstep_off11_max_v = $&off11"
 echo "idd_ua = $&idd"
+echo "idle_after_tz3_ns = $&idleafter"
+echo "idd_frame_ua = $&iframe"
 .endc
 .end

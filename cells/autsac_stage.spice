@@ -18,7 +18,7 @@ XMSRCP outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=2 as=0.499 ad=0.499 p
 XMSRCN outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=2 as=0.499 ad=0.499 ps=4.02 pd=4.02
 
 * diode loads
-* w=0.6 l=1: moderate inversion, auto-zero level 0.83 V at ss_cold and 1.48 V at ff_hot
+* w=0.6 l=1: moderate inversion, auto-zero level 0.82 V at ss_cold and 1.48 V at ff_hot
 XMDIOP outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 as=0.174 ad=0.174 ps=1.78 pd=1.78
 XMDION outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 as=0.174 ad=0.174 ps=1.78 pd=1.78
 

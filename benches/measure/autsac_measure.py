@@ -1,6 +1,5 @@
 """Waveform readings of the Autsac channel benches."""
 
-import math
 import os
 import sys
 
@@ -144,20 +143,6 @@ def release_time(path, vdd, start, stop, tolerance):
     return used
 
 
-def decision_delay(path, vdd, threshold):
-    """Time from the ramp crossing threshold (falling) to the next rising edge of dout."""
-    table = load(path, ["time", "ramp", "dout"])
-    time = table["time"]
-    cross = crossings(time, table["ramp"], threshold, -1)
-    if len(cross) == 0:
-        raise MeasureError("ramp never crosses the threshold")
-    rises = crossings(time, table["dout"], vdd / 2, +1)
-    rises = rises[rises > cross[0]]
-    if len(rises) == 0:
-        raise MeasureError("no dout edge after the crossing")
-    return float(rises[0] - cross[0])
-
-
 def mean_current(path, start, stop):
     """Mean of the supply current column between two times."""
     table = load(path, ["time", "idd"])
@@ -170,29 +155,9 @@ def mean_current(path, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    if len(values) == 0:
-        raise MeasureError("nothing to compare")
-    return max(values, key=abs)
-
-
 def fail(message):
     print(f"measure error: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def env_float(name):
-    value = os.environ.get(name)
-    if value is None:
-        fail(f"{name} is not set")
-    try:
-        number = float(value)
-    except ValueError:
-        fail(f"{name} = {value!r} is not a number")
-    if not math.isfinite(number):
-        fail(f"{name} is not finite")
-    return number
 
 
 def settle_time(time, value, final_time, tolerance):

@@ -1,0 +1,64 @@
+Autsac conversion near code 1000 in a 128-count window and over the whole ramp
+.include ../cells/autsac_channel.spice
+.include channel_tb.spice
+
+* Schedule
+* The window conversion starts at 30 ns and the full-ramp one at 3.83 us. The ramp of the second falls
+* from VREF for 1040 counts, from its strobe 0, and never moves before it.
+.param ideal=1000.4 window={floor(ideal)-64}
+.param vpix={vref_v-ideal*1m}
+.param p1=30n p2=3830n p3=40u p4=41u
+
+* Pixel and ramp
+vpixsrc vpix_src 0 {vpix}
+rpix vpix_src vpix 1k
+vrampsrc ramp_src 0 pwl(0 {vref_v}
++ {p1+1050n} {vref_v} {p1+1070n} {vref_v-window*1m} {p1+1120n} {vref_v-window*1m}
++ {p1+3720n} {vref_v-(window+130)*1m} {p1+3760n} {vref_v}
++ {p2+1120n} {vref_v} {p2+1120n+1040*20n} {vref_v-1040m})
+rramp ramp_src vramp 1k
+cramp_line vramp 0 100f
+
+* Tester pins, default delay code
+vdc2 dcode2 0 {vdd}
+vdc1 dcode1 0 0
+vdc0 dcode0 0 0
+vts1 tsel1 0 0
+vts0 tsel0 0 0
+
+.control
+set ideal = 1000.4
+alterparam ideal = $ideal
+reset
+save v(vdd) v(clk) v(en) v(dout) v(vramp) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
++ v(c1) v(c0) v(xdut.xchain.g2p) v(xdut.xchain.g2n) v(xdut.xchain.g3p) v(xdut.xchain.g3n)
+tran 0.2n 25000n
+set wr_singlescale
+set wr_vecnames
+let vdd_v = v(vdd)[0]
+let clk = v(clk)
+let en = v(en)
+let dout = v(dout)
+let ramp = v(vramp)
+let valid = v(valid)
+let c9 = v(c9)
+let c8 = v(c8)
+let c7 = v(c7)
+let c6 = v(c6)
+let c5 = v(c5)
+let c4 = v(c4)
+let c3 = v(c3)
+let c2 = v(c2)
+let c1 = v(c1)
+let c0 = v(c0)
+wrdata conversions.txt clk en dout ramp valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+meas tran held_peak max v(xdut.xchain.g2p) from=4950n to=24000n
+meas tran held_peak_n max v(xdut.xchain.g2n) from=4950n to=24000n
+meas tran held3_peak max v(xdut.xchain.g3p) from=4950n to=24000n
+meas tran held3_peak_n max v(xdut.xchain.g3n) from=4950n to=24000n
+let highest = max(max(held_peak, held_peak_n), max(held3_peak, held3_peak_n))
+let held_margin_mv = (vdd_v - highest) * 1e3
+echo "held_margin_mv = $&held_margin_mv"
+echo "setup vdd $&vdd_v ideal $ideal first 3e-8 full 3.83e-6"
+.endc
+.end

@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut of the channel was built, with its cause and the fix
+that is now in the design. Figures are from ``signoff sim`` runs of the named bench at the named corner.
+
+Gain stage too slow to release
+------------------------------
+
+The first stage drew its load current through a weak-inversion diode alone, which gave a gain of 15 to
+20 and a release time constant of 11 to 13 ns at ss_hot (chain bench). The stagger would then have
+needed more than the 400 ns release phase at code 7. The diode now carries about 1 uA of the 2.5 uA
+branch in moderate inversion, the pair is w = 2 um, and Cc is 50 fF, which gives gains of 5.2 to 7.1
+and tau_rel under 10 ns at every corner.
+
+Held stage inputs pulled towards vdd
+------------------------------------
+
+With a stage fully steered, the current source on its off side pulled that output to vdd, and Cc lifted
+the held input of the next stage until its off PMOS switch conducted. Anti-parallel lvt PMOS diodes
+(w = 0.42 um, l = 0.6 um) between the outputs now take that current. A narrower clamp leaked too little
+and a shorter one cut the ff_hot gain below 5. The chain bench prints the held margin (164 mV at
+ff_hot).
+
+Operating point not saved
+-------------------------
+
+A ``.save`` placed ahead of the operating point dropped the internal nodes from the transient, so the
+auto-zero levels read as zero. The saves now come after the analysis that needs them.
+
+Delay cells slow at code 0
+--------------------------
+
+A fixed 5 fF on each delay capacitor node made code 0 about 16 ns, far above one tau_rel. The fixed
+capacitor was removed and the code capacitors alone set the delay.
+
+Delay cells drew 3 uA
+---------------------
+
+Each delay cell had its own ramp source. The two ramps never charge together, so one source is now
+shared and steered to vss while both cells idle, which keeps pbias undisturbed during the releases.
+
+Slow return to auto-zero
+------------------------
+
+A NOR output stage in the delay cell made the return of TZ2 and TZ3 to auto-zero slow. Rising edges now
+pass the delay almost undelayed.
+
+Misleading Schmitt trigger sweep
+--------------------------------
+
+A DC sweep of the Schmitt trigger showed no hysteresis because the sweep follows one branch. Its
+thresholds are now read from a slow transient ramp up and down.
+
+Latch kickback pumped charge onto stage 3
+-----------------------------------------
+
+With the strong-arm latch fed straight from stage 3, each strobe pulled the stage-3 output down by
+0.5 V and each reset pushed it 0.1 V above vdd. The held stage-3 inputs drifted by about 2 mV a clock,
+and every code read 5 to 6 counts low at tt (convert bench, code errors -5.6 to -5.3 LSB). The latch now
+has a small diode-loaded NMOS preamplifier in front of the strong-arm pair, and the same run gives 0.4
+to 0.7 LSB.
+
+Testbench faults
+----------------
+
+- Icarus refuses to restart a VVP simulation in the same ngspice process, so the convert bench cannot
+  ``reset`` between conversions. The logic now runs back-to-back conversions in one transient, started
+  by pulses on ``start``.
+- A vector made after a transient belongs to that transient's plot and is gone after the next one. The
+  reading benches make every vector that must persist in the constant plot before the first transient.
+- The temperature of the first analysis must be the corner's, so the temperature-drift bench reads at
+  the corner's own temperature first, then at -40 C and 105 C.
+- Two runs of the same bench at once share one run folder and overwrite each other's files, so each
+  bench runs alone.

@@ -1,0 +1,254 @@
+import math
+
+import numpy as np
+import pytest
+
+import autsac_measure as measure
+import convert
+import delay
+import reading
+import waveforms
+
+NAMES = ["clk", "en", "dout", "ramp", "valid"] + [f"c{bit}" for bit in range(9, -1, -1)]
+
+
+def write_conversion(path, **options):
+    time, columns, index = waveforms.conversion(0.0, **options)
+    waveforms.write(path, time, columns, NAMES)
+    return index
+
+
+# Crossings and edges
+
+def test_crossings_known_times():
+    time = np.linspace(0, 4, 401)
+    value = np.sin(np.pi * time / 2)
+    assert measure.crossings(time, value, 0.5, +1) == pytest.approx([1 / 3, 4 + 1 / 3][:1], abs=1e-3)
+    assert measure.crossings(time, value, 0.5, -1) == pytest.approx([5 / 3], abs=1e-3)
+
+
+def test_strobes_need_en():
+    time = np.arange(0, 200e-9, 0.1e-9)
+    en = np.where(time > 95e-9, 1.8, 0.0)
+    edges = measure.strobes(time, waveforms.clock(time), en, 1.8)
+    assert edges[0] == pytest.approx(110e-9, abs=0.2e-9)
+    assert len(edges) == 5
+
+
+# Threshold readings
+
+def test_threshold_known_level(tmp_path):
+    path = tmp_path / "reading.txt"
+    index = write_conversion(path, top=0.732, slope=1e-3, threshold=0.7003)
+    assert index == 32
+    table = measure.load(path, ["time", "clk", "en", "dout", "ramp"])
+    found, level = measure.threshold(table, 1.8)
+    assert found == 32
+    assert level == pytest.approx(0.700, abs=2e-5)
+
+
+def test_threshold_follows_slope(tmp_path):
+    path = tmp_path / "reading.txt"
+    write_conversion(path, top=0.732, slope=2e-3, threshold=0.7003)
+    table = measure.load(path, ["time", "clk", "en", "dout", "ramp"])
+    found, level = measure.threshold(table, 1.8)
+    assert found == 16
+    assert level == pytest.approx(0.700, abs=2e-5)
+
+
+def test_pinned_reading_fails(tmp_path):
+    path = tmp_path / "reading.txt"
+    write_conversion(path, top=0.732, slope=1e-3, threshold=0.740)
+    table = measure.load(path, ["time", "clk", "en", "dout", "ramp"])
+    with pytest.raises(measure.MeasureError, match="pinned"):
+        measure.threshold(table, 1.8)
+
+
+def test_missing_crossing_fails(tmp_path):
+    path = tmp_path / "reading.txt"
+    time, columns, _ = waveforms.conversion(0.0, top=0.732, slope=1e-3, threshold=0.7003, stop=1500e-9)
+    waveforms.write(path, time, columns, NAMES)
+    table = measure.load(path, ["time", "clk", "en", "dout", "ramp"])
+    with pytest.raises(measure.MeasureError, match="no crossing"):
+        measure.threshold(table, 1.8)
+
+
+def test_reading_checks_the_logic_code(tmp_path):
+    path = tmp_path / "conversion.txt"
+    write_conversion(path, top=0.732, slope=1e-3, threshold=0.7003)
+    assert measure.reading(path, 1.8, 0, 1)["strobe"] == 32
+    write_conversion(path, top=0.732, slope=1e-3, threshold=0.7003, code=33)
+    with pytest.raises(measure.MeasureError, match="logic stored 33"):
+        measure.reading(path, 1.8, 0, 1)
+
+
+# Currents and settling
+
+def test_mean_current_known_answer(tmp_path):
+    path = tmp_path / "current.txt"
+    time = np.linspace(0, 2e-6, 2001)
+    idd = np.where(time < 1e-6, 10e-6, 30e-6)
+    waveforms.write(path, time, {"idd": idd}, ["idd"])
+    assert measure.mean_current(path, 0.5e-6, 1.5e-6) == pytest.approx(20e-6, rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current(path, 1.5e-6, 2.5e-6)
+
+
+def test_release_time_known_answer(tmp_path):
+    path = tmp_path / "release.txt"
+    time = np.arange(0, 1100e-9, 0.1e-9)
+    az = np.where(time < 670e-9, 1.8, 0.0)
+    bpp = np.where(time < 700e-9, 0.7, 1.2 + 0.1 * np.exp(-(time - 700e-9) / 20e-9))
+    waveforms.write(path, time, {"az": az, "bpp": bpp}, ["az", "bpp"])
+    used = measure.release_time(path, 1.8, 0, 1090e-9, 0.1e-3)
+    assert used == pytest.approx(30e-9 + 20e-9 * math.log(1000), abs=0.3e-9)
+
+
+# Inputs that must fail
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.load(tmp_path / "absent.txt", ["time"])
+
+
+def test_garbled_number_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time idd\n0 1e-6\n1e-9 1.2x-6\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.load(path, ["time", "idd"])
+
+
+def test_short_line_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("time idd\n0 1e-6\n1e-9\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.load(path, ["time", "idd"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "columns.txt"
+    path.write_text("time idd\n0 1e-6\n1e-9 2e-6\n")
+    with pytest.raises(measure.MeasureError, match="no column dout"):
+        measure.load(path, ["time", "dout"])
+
+
+def test_setup_lines(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nsetup vdd 1.8 first 3e-8\nsetup vdd 1.62\n")
+    assert measure.setup_lines(log, "setup") == [{"vdd": 1.8, "first": 3e-8}, {"vdd": 1.62}]
+    with pytest.raises(measure.MeasureError, match="no 'trial' line"):
+        measure.setup_lines(log, "trial")
+    log.write_text("setup vdd\n")
+    with pytest.raises(measure.MeasureError, match="odd"):
+        measure.setup_lines(log, "setup")
+    log.write_text("setup vdd 1.8v\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.setup_lines(log, "setup")
+
+
+# Offset figures
+
+def reading_folder(folder, thresholds, stepped):
+    lines = []
+    for number, (condition, offset_mv) in enumerate(thresholds.items(), start=1):
+        level = 0.7 + offset_mv * 1e-3
+        write_conversion(folder / f"reading{number}.txt", top=level + 2e-3, slope=0.1e-3, threshold=level + 0.05e-3)
+        before = 1.8 if stepped.get(condition) else 0.0
+        lines.append(f"reading number {number} condition {condition} vpix 0.7 vdd 1.8 "
+                     f"step_before {before} step_after 0")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_psrr_sign_in_both_orders(tmp_path, capsys):
+    first = tmp_path / "first"
+    second = tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    reading_folder(first, {"1.62": 0.3, "1.98": -0.5}, {})
+    reading_folder(second, {"1.62": -0.5, "1.98": 0.3}, {})
+    reading.main("psrr", first)
+    assert "dvos_mv = -0.800" in capsys.readouterr().out
+    reading.main("psrr", second)
+    assert "dvos_mv = 0.800" in capsys.readouterr().out
+
+
+def test_tztest_ratio(tmp_path, capsys):
+    reading_folder(tmp_path, {"0": 0.2, "1": 1.2, "2": 20.2}, {"1": True, "2": True})
+    reading.main("tztest", tmp_path)
+    out = capsys.readouterr().out
+    assert "tz3_shift_mv = 20.000" in out
+    assert "ratio_pct = 5.00" in out
+
+
+def test_tztest_needs_the_step(tmp_path):
+    reading_folder(tmp_path, {"0": 0.2, "1": 1.2, "2": 20.2}, {"2": True})
+    with pytest.raises(measure.MeasureError, match="did not step"):
+        reading.main("tztest", tmp_path)
+
+
+def test_tztest_wrong_sign_fails(tmp_path):
+    reading_folder(tmp_path, {"0": 0.2, "1": 1.2, "2": -19.8}, {"1": True, "2": True})
+    with pytest.raises(measure.MeasureError, match="not up"):
+        reading.main("tztest", tmp_path)
+
+
+def test_missing_condition_fails(tmp_path):
+    reading_folder(tmp_path, {"1.62": 0.3}, {})
+    with pytest.raises(measure.MeasureError, match="no reading at 1.98"):
+        reading.main("psrr", tmp_path)
+
+
+# Decision delay
+
+def test_worst_delay_in_both_orders():
+    trials = [{"index": 66, "phase": 0, "wait": 25e-9},
+              {"index": 67, "phase": 10e-9, "wait": 27e-9},
+              {"index": 67, "phase": 5e-9, "wait": 31e-9},
+              {"index": 66, "phase": 2.5e-9, "wait": 24e-9}]
+    assert delay.worst_delay(trials) == (31e-9, 5e-9)
+    trials[1]["wait"], trials[2]["wait"] = 31e-9, 27e-9
+    assert delay.worst_delay(trials) == (31e-9, 10e-9)
+
+
+def test_worst_delay_rejects_a_far_slip():
+    with pytest.raises(measure.MeasureError, match="decided at strobe 68"):
+        delay.worst_delay([{"index": 66, "phase": 0, "wait": 25e-9}, {"index": 68, "phase": 1e-8, "wait": 5e-8}])
+    with pytest.raises(measure.MeasureError, match="no trial slipped"):
+        delay.worst_delay([{"index": 66, "phase": 0, "wait": 25e-9}])
+
+
+# Whole convert post-processing
+
+def test_convert_known_codes(tmp_path, capsys):
+    ideals = [100.3, 500.6, 900.4]
+    first, period = 30e-9, 3800e-9
+    parts = []
+    for number, ideal in enumerate(ideals):
+        window = math.floor(ideal) - 64
+        top = 1.2 - window * 1e-3
+        start = first + number * period
+        time, columns, _ = waveforms.conversion(start, top=top, slope=1e-3, threshold=1.2 - ideal * 1e-3,
+                                                strobe0=1120e-9, stop=start + period)
+        parts.append((time, columns))
+    start = first + 3 * period
+    time = np.arange(start, start + 1045e-9, 0.1e-9)
+    columns = {name: np.zeros_like(time) for name in NAMES}
+    columns["clk"] = waveforms.clock(time)
+    parts.append((time, columns))
+    time = np.concatenate([part[0] for part in parts])
+    columns = {name: np.concatenate([part[1][name] for part in parts]) for name in NAMES}
+    columns["az"] = np.where((time > start + 1e-9) & (time < start + 640e-9), 1.8, 0.0)
+    release = start + 640e-9
+    settling = np.exp(-np.clip(time - release - 100e-9, 0, None) / 10e-9)
+    columns["bpp"] = np.where(time < release + 100e-9, 0.7, 1.2 + 0.1 * settling)
+    columns["idd"] = np.full_like(time, 20e-6)
+    waveforms.write(tmp_path / "conversions.txt", time, columns, NAMES + ["az", "bpp", "idd"])
+    lines = ["setup vdd 1.8 vref 1.2 period 3.8e-6 first 3e-8"] + [f"conversion ideal {ideal}" for ideal in ideals]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    convert.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "code = 101\ncode_err_lsb = 0.70" in out
+    assert "code = 501\ncode_err_lsb = 0.40" in out
+    assert "code = 901\ncode_err_lsb = 0.60" in out
+    assert "idd_ua = 22.00" in out
+    assert "release_used_ns = 169.1" in out
