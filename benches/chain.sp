@@ -42,7 +42,7 @@ cwoutn outn vss 2f
 op
 let vaz = v(xdut.g1p)
 let headroom = 1000*(v(xdut.xst1.tail) - @m.xdut.xst1.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
-let swodp = 1000*(vaz - abs(@m.xdut.xst1.xmswpp.msky130_fd_pr__pfet_01v8_lvt[vth]))
+let swodp = 1000*(vaz - abs(@m.xdut.xst1.xmswpp.msky130_fd_pr__pfet_01v8[vth]))
 let swodn = 1000*(v(vdd) - vaz - @m.xdut.xst1.xmswnp.msky130_fd_pr__nfet_01v8_lvt[vth])
 
 * The switch is a transmission gate, so its overdrive is that of the half that carries the loop.

@@ -19,8 +19,8 @@ rbpn vref bpn 2k
 
 * loop of stage 1
 XS1l1 gpl1 gnl1 o1pl1 o1nl1 vdd nbias pbias vdd vss autsac_stage
-XRSWPPl1 fbpl1 low o1nl1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWPNl1 fbnl1 low o1pl1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWPPl1 fbpl1 low o1nl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWPNl1 fbnl1 low o1pl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWNPl1 fbpl1 vdd o1nl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWNNl1 fbnl1 vdd o1pl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 LBRPl1 fbpl1 gpl1 1meg
@@ -63,8 +63,8 @@ XCALNl2 i1nl2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 CWPl2 i1pl2 vss 2f
 CWNl2 i1nl2 vss 2f
 XS2l2 gpl2 gnl2 o2pl2 o2nl2 vdd nbias pbias vdd vss autsac_stage
-XRSWPPl2 fbpl2 low o2nl2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWPNl2 fbnl2 low o2pl2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWPPl2 fbpl2 low o2nl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWPNl2 fbnl2 low o2pl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWNPl2 fbpl2 vdd o2nl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWNNl2 fbnl2 vdd o2pl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 LBRPl2 fbpl2 gpl2 1meg
@@ -101,8 +101,8 @@ XCCNl32 i2nl3 o1nl3 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 CWPl32 i2pl3 vss 1f
 CWNl32 i2nl3 vss 1f
 XS3l3 gpl3 gnl3 o3pl3 o3nl3 vdd nbias pbias vdd vss autsac_stage
-XRSWPPl3 fbpl3 low o3nl3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWPNl3 fbnl3 low o3pl3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWPPl3 fbpl3 low o3nl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWPNl3 fbnl3 low o3pl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWNPl3 fbpl3 vdd o3nl3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWNNl3 fbnl3 vdd o3pl3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 LBRPl3 fbpl3 gpl3 1meg

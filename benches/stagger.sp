@@ -60,11 +60,15 @@ cloadn outn 0 10f
 * switch-off levels of stage 1 at the auto-zero point
 op
 let vaz = v(xchain.g1p)
-let offp = vaz - abs(@m.xchain.xst1.xmswpp.msky130_fd_pr__pfet_01v8_lvt[vth])
+let offp = vaz - abs(@m.xchain.xst1.xmswpp.msky130_fd_pr__pfet_01v8[vth])
 let offn = vaz + @m.xchain.xst1.xmswnp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let high = 0.9*v(vdd)
 set offp_s = "$&offp"
 set offn_s = "$&offn"
+set nmoson_s = 0
+if offn < v(vdd)
+  set nmoson_s = 1
+end
 set high_s = "$&high"
 
 save v(azb1) v(azb2) v(azb3) v(tstep) v(mid) i(vstag) v(xchain.xst1.az)
@@ -107,12 +111,16 @@ meas tran t2s when v(azb2)=v(mid) rise=10
 meas tran ts when v(tstep)=v(mid) fall=1
 meas tran tsstart when v(tstep)=$high_s fall=1
 meas tran toffp when v(azb1)=$offp_s rise=10
-meas tran toffn when v(xchain.xst1.az)=$offn_s fall=10
 let lag = (ts - t1s)*1e9
 let share = (ts - t1s)/(t2s - t1s)
 let toff = toffp
-if toffn > toff
-  let toff = toffn
+
+* The NMOS half only conducts where its threshold lies below vdd, which the fast corners miss.
+if $nmoson_s > 0
+  meas tran toffn when v(xchain.xst1.az)=$offn_s fall=10
+  if toffn > toff
+    let toff = toffn
+  end
 end
 let afteroff = (tsstart - toff)*1e9
 

@@ -3,7 +3,7 @@
 
 .subckt autsac_delay in out isrc idle dcode2 dcode1 dcode0 vdd vss
 
-* PMOS logic is 0.18 um long, because off devices at 0.15 um leak up to 0.2 uA at ff_hot.
+* PMOS logic is 0.18 um long to avoid the leakage of 0.15 um devices at ff_hot (up to 0.2 uA each).
 
 * input inverter and ramp reset
 XMIP inb in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ reset gate and the output NOR

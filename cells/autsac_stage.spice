@@ -30,10 +30,12 @@ XMCLP outn outn outp outp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 as=0.122 ad=0
 XMCLN outp outp outn outn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * auto-zero switches
-* w=0.42 l=0.35: minimum width has the lowest threshold with body effect (about 20 mV below w=1)
-XMSWPP inp azb outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMSWPN inn azb outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-* The NMOS halves help at the cold corners only, where the auto-zero level leaves the PMOS with little overdrive.
+* The PMOS halves are standard threshold. A fully steered stage holds its high output 0.2 V below vdd,
+* across the off switch to its own held input, and there an lvt PMOS leaks 4 nA at ff_hot (2 pA here).
+* w=0.42 l=0.35: minimum width, a short channel for the hot corners where this half carries the loop
+XMSWPP inp azb outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMSWPN inn azb outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* The NMOS halves carry the loop at the cold corners, where the auto-zero level leaves the PMOS with little overdrive.
 * w=0.42 l=1: the lvt threshold falls with length (reverse short-channel effect), 0.68 V against 0.85 V at l=0.15
 XMSWNP inp az outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMSWNN inn az outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42

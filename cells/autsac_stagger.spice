@@ -4,8 +4,8 @@
 .subckt autsac_stagger az tsel1 tsel0 dcode2 dcode1 dcode0 azb1 azb2 azb3 tz3 tstep tstepn nbias pbias vdd vss
 
 * The cell takes nbias for a uniform channel wiring but does not use it.
-* Every PMOS is at least 0.18 um long. An off pfet_01v8 at 0.15 um leaks up to 0.2 uA at ff_hot,
-* which alone took a fifth of the supply budget.
+* Every PMOS is at least 0.18 um long, because an off pfet_01v8 of 0.84 um or wider leaks 75 to
+* 200 nA at ff_hot when it is 0.15 um long.
 
 * stage 1 switch gate
 XMAZP azb1 az vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two switch gates, 10 fF of wiring and the delay input within 1 ns
