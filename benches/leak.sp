@@ -12,7 +12,8 @@ XMSWN nmos_drain zero high zero sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 
 
 .control
 op
-let total = -(i(vpmos) + i(vnmos)) * 1e12
-echo "switch_leak_pa = $&total"
+* current into the held input
+let into_held = -(i(vpmos) + i(vnmos)) * 1e12
+echo "held_leak_pa = $&into_held"
 .endc
 .end

@@ -58,6 +58,7 @@ cloadn outn 0 10f
 
 .control
 * switch-off levels of stage 1 at the auto-zero point
+* The model names below must follow the stage's switch devices (standard PMOS, lvt NMOS).
 op
 let vaz = v(xchain.g1p)
 let offp = vaz - abs(@m.xchain.xst1.xmswpp.msky130_fd_pr__pfet_01v8[vth])
