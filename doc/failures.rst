@@ -19,8 +19,42 @@ Held stage inputs pulled towards vdd
 With a stage fully steered, the current source on its off side pulled that output to vdd, and Cc lifted
 the held input of the next stage until its off PMOS switch conducted. Anti-parallel lvt PMOS diodes
 (w = 0.42 um, l = 0.6 um) between the outputs now take that current. A narrower clamp leaked too little
-and a shorter one cut the ff_hot gain below 5. The chain bench prints the held margin (164 mV at
-ff_hot).
+and a shorter one cut the ff_hot gain below 5. The chain bench prints the held margin at the end of a
+window, and the fullramp bench prints it over a whole ramp near code 1000.
+
+Auto-zero switch leakage at ff_hot
+----------------------------------
+
+Even with the clamp, a fully steered stage holds its high output only about 0.2 V below vdd, and that
+voltage sits across the off PMOS half of its own auto-zero switch. With lvt PMOS halves the leak
+bench read about 4 nA into the held input at ff_hot, which droops 100 fF by several millivolts over a
+20 us ramp. The PMOS halves are now standard threshold, and the same bench reads a few pA (the
+held_leak row gives the figure of the last run).
+
+NMOS switch halves without overdrive at ss_cold
+-----------------------------------------------
+
+At ss_cold the auto-zero level leaves the PMOS switch halves with little overdrive, so the NMOS halves
+must carry the loop. At the minimum length the lvt NMOS threshold is about 0.85 V with body effect and
+the switch barely conducted. The threshold of this device falls with length (reverse short-channel
+effect), to about 0.68 V at l = 1 um, so the NMOS halves are drawn 1 um long.
+
+Tail current source and the corner levels
+-----------------------------------------
+
+A tail drawn at l = 2 um like its reference held its current over temperature, which left the
+auto-zero level too low at ss_cold (tail headroom and switch overdrive) and too high at ff_hot (g1p
+ceiling). At l = 0.5 um the tail runs at a lower inversion level, so its current falls when cold and
+rises when hot, which moves the auto-zero level the right way at both ends. A longer diode load and a
+larger pair were tried first and each cost gain at ff_hot. The tail headroom at ss_cold is still a few
+millivolts short of its 100 mV budget, which `signoff/pending` lists.
+
+Stage 3 load on the chain bench
+-------------------------------
+
+The chain bench first loaded stage 3 with a fixed 10 fF in place of the latch, which overstated the
+conversion time constant of the last stage. The bench now loads stage 3 with the latch preamplifier
+itself.
 
 Operating point not saved
 -------------------------
