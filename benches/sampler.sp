@@ -1,16 +1,19 @@
-autsac sampler: settling, non-overlap gap and supply current
+autsac sampler: settling over the pixel range, ramp lag, non-overlap gap and supply current
 .include ../cells/autsac_sampler.spice
-.param vpixlvl = 0.2
+* Pixel level of one run; the control block below steps it over the range.
+.param lev = 0.2
 
 * supplies
 vdd vdd 0 {vdd}
 vds vdds 0 {vdd}
 
 * analog sources, each through 1 kohm
-* The ramp rests at its 1.3 V start level, so tracking begins with the largest step on bpp when the pixel is low.
-vpx pxs 0 {vpixlvl}
+* The ramp rests at its 1.3 V start level during tracking, so tracking begins with a step
+* of up to 1.2 V on bpp. From 900 ns it moves to 25 mV above the pixel level and from
+* 1100 ns falls at 50 mV/us (1 mV per 50 MHz clock) through that level.
+vpx pxs 0 {lev}
 rpx pxs vpix 1k
-vrm rms 0 pwl(0 1.3 1100n 1.3 1600n 1.275)
+vrm rms 0 pwl(0 1.3 900n 1.3 950n {lev+0.025} 1100n {lev+0.025} 1600n {lev})
 rrm rms vramp 1k
 vrf rfs 0 1.2
 rrf rfs vref 1k
@@ -30,16 +33,45 @@ cpixn bpn 0 250f
 cwn bpn 0 20f
 
 .control
-save v(vdd) v(bpp) v(pxs) v(xdut.phi1) v(xdut.phi1b) v(xdut.phi2) v(xdut.phi2b) i(vds)
+* The switch pair is weakest near mid-rail, so the levels run from 0.1 V to 1.2 V with
+* three of them between 0.6 V and 0.9 V.
+let worst_settle = 0
+let worst_lag = 0
+foreach l 0.1 0.4 0.6 0.75 0.9 1.2
+  alterparam lev = $l
+  reset
+  save v(vdd) v(bpp) v(pxs) v(vramp) v(xdut.phi1) v(xdut.phi1b) v(xdut.phi2) v(xdut.phi2b) i(vds)
+  tran 50p 1800n
+
+* BPP against the pixel source at the end of auto-zero
+  meas tran vb find v(bpp) at=739n
+  meas tran vp find v(pxs) at=739n
+  let e = (vb - vp) * 1e3
+  echo "settle_err_mv_at_$l = $&e"
+  if abs(e) > abs(worst_settle)
+    let worst_settle = e
+  end
+
+* BPP behind the ramp port while the ramp falls, S2 on
+  meas tran vbr find v(bpp) at=1590n
+  meas tran vrr find v(vramp) at=1590n
+  let g = (vbr - vrr) * 1e3
+  echo "ramp_lag_mv_at_$l = $&g"
+  if abs(g) > abs(worst_lag)
+    let worst_lag = g
+  end
+  destroy all
+end
+echo "settle_err_mv = $&worst_settle"
+echo "ramp_lag_mv = $&worst_lag"
+
+* Gap and supply current at the lowest pixel level, the largest step.
+alterparam lev = 0.1
+reset
+save v(vdd) v(xdut.phi1) v(xdut.phi1b) v(xdut.phi2) v(xdut.phi2b) i(vds)
 tran 50p 1800n
 let vlo = v(vdd)[0] * 0.2
 let vhi = v(vdd)[0] * 0.8
-
-* settling at the end of auto-zero
-meas tran vb find v(bpp) at=739n
-meas tran vp find v(pxs) at=739n
-let settle_err_mv = (vb - vp) * 1e3
-echo "settle_err_mv = $&settle_err_mv"
 
 * S1 off to S2 on, nmos gate under 20 % and pmos gate under 80 %
 meas tran ts1off when v(xdut.phi1)=$&vlo fall=1 td=900n
