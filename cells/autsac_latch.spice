@@ -35,17 +35,21 @@ XMNS3 strobe strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.
 XMPT ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the 2 uA unit of the bias mirror
 XMPP pren inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small gate, so little of the kick couples back through Cgd
 XMPN prep inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMPP
-XMPLP prep prep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode load, gain near 2 and outputs near vdd - 0.6 V for the latch pair
-XMPLN pren pren vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMPLP
+XMPLP prep prep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode load, gain near 2; low threshold keeps the latch pair's gates near 1 V at ss_cold, 1.62 V
+XMPLN pren pren vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMPLP
 
 * strong-arm latch
+* With standard-threshold devices the cross-coupled pair needs Vtn + |Vtp|, about 1.6 V at ss and
+* -40 C, so at 1.62 V it hardly regenerated: the latch then needed about 0.6 V on the stage-3 outputs
+* and the offset at 1.62 V and -40 C moved by 1.5 to 3.8 mV. The cross-coupled pair and the
+* preamplifier loads are low-threshold.
 XMT ntail tailg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long and narrow, so the tail node sags little before the decision
 XMIP dp prep ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um2 of gate keeps the pair near 4 mV sigma, lvt for headroom at 0.9 V common mode
 XMIN dn pren ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XMIP
-XMLNP xp xn dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum keeps the switched charge low
-XMLNN xn xp dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMLNP
-XMLPP xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum keeps the switched charge low
-XMLPN xn xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMLPP
+XMLNP xp xn dp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small keeps the switched charge low; low threshold so that the pair regenerates at 1.62 V and -40 C
+XMLNN xn xp dn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMLNP
+XMLPP xp xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low threshold, as XMLNP
+XMLPN xn xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMLPP
 XMRXP xp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, resets in the low clock phase of 10 ns
 XMRXN xn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ matched to XMRXP
 XMRDP dp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, resets the input drains so no memory carries over

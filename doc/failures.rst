@@ -95,6 +95,22 @@ and every code read 5 to 6 counts low at tt (convert bench, code errors -5.6 to 
 has a small diode-loaded NMOS preamplifier in front of the strong-arm pair, and the same run gives 0.4
 to 0.7 LSB.
 
+Sampler switches off at mid-rail at ss_cold
+-------------------------------------------
+
+The first sampler used minimum standard-threshold transmission gates (0.42/0.15) for S1, S2 and their
+twins. At ss, -40 C and 1.62 V both halves of such a gate are nearly off between 0.7 V and 0.9 V, the
+NMOS by its body effect and the PMOS by its threshold: a DC sweep of the pair gave 230 kohm at 0.7 V
+and 3 Mohm at 0.8 V. BPP then lagged the pixel in auto-zero and the ramp in the count phase by tens of
+millivolts, and the lag moved with mismatch. The offset bench at ss_cold with 30 mismatch samples read
+from -32 mV to +33 mV (sigma 17 mV), while the other corners stayed within 1.1 mV. The sampler bench
+tested only a pixel level of 0.2 V and so missed it. The switches are now low-threshold halves 2 um
+wide (NMOS l = 0.5 um, PMOS l = 0.35 um), under 10 kohm at every level at ss_cold. The sampler bench
+steps the pixel over six levels from 0.1 V to 1.2 V and prints the ramp lag. At ss_cold the old
+switches read a settling error of 86.5 mV at 0.75 V and a ramp lag of 20.2 mV; the new ones read 0 mV
+and 0.13 mV. The offset bench at ss_cold with 30 samples now reads -2.23 mV to -0.76 mV as mean
+plus or minus 3 sigma (sigma 0.245 mV).
+
 Testbench faults
 ----------------
 
