@@ -111,6 +111,22 @@ switches read a settling error of 86.5 mV at 0.75 V and a ramp lag of 20.2 mV; t
 and 0.13 mV. The offset bench at ss_cold with 30 samples now reads -2.23 mV to -0.76 mV as mean
 plus or minus 3 sigma (sigma 0.245 mV).
 
+Latch too slow to regenerate at 1.62 V and -40 C
+------------------------------------------------
+
+The whole-channel sign-off run failed the supply row at ss_cold and ff_cold (the offset at 1.62 V and
+-40 C was 1.2 to 3.8 mV lower than at 1.98 V), the temperature row at ss_hot (whose cold reading is at
+1.62 V) and the delay bench at ss_cold, which found no decision. Internal nodes of an offset reading at
+ss_cold without mismatch showed the chain crossing zero at the right ramp level at both supplies, but
+at 1.62 V the latch returned 1 only when stage 3's outputs were 0.65 V apart, three strobes later
+(88 mV at 1.98 V). The strong-arm's cross-coupled pair was standard-threshold, and Vtn + |Vtp| of
+about 1.6 V at ss and -40 C left it almost no regeneration at 1.62 V. The latch bench had missed it:
+it ran its inputs at a common mode of 1.2 V, not at the chain's auto-zero level, and no row read it,
+so it was not run in the sign-off. The cross-coupled pair and the preamplifier loads are now
+low-threshold; the latch bench runs at input common modes of 0.75 V and vdd - 0.4 V, and the row
+``latch_decision`` holds its decision time to the architecture's 5 ns. With 1 mV at the latch the
+bench reads 4.46 ns at ss_cold and 2.32 ns at tt.
+
 Testbench faults
 ----------------
 
