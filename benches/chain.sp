@@ -148,7 +148,7 @@ end
 if h3n > held
   let held = h3n
 end
-let peak_margin = 1000*($supply_s - 0.1 - g1peak)
+let peak_margin = 1000*($supply_s - g1peak)
 
 * VPIX 0.1 V below range adds alpha x 0.1 V to the code-1023 peak, since the input network is linear
 let peak_margin_low = peak_margin - 100*alpha

@@ -70,6 +70,10 @@ set nmoson_s = 0
 if offn < v(vdd)
   set nmoson_s = 1
 end
+set pmoson_s = 0
+if offp > 0
+  set pmoson_s = 1
+end
 set high_s = "$&high"
 
 save v(azb1) v(azb2) v(azb3) v(tstep) v(mid) i(vstag) v(xchain.xst1.az)
@@ -111,12 +115,17 @@ meas tran t1s when v(azb1)=v(mid) rise=10
 meas tran t2s when v(azb2)=v(mid) rise=10
 meas tran ts when v(tstep)=v(mid) fall=1
 meas tran tsstart when v(tstep)=$high_s fall=1
-meas tran toffp when v(azb1)=$offp_s rise=10
 let lag = (ts - t1s)*1e9
 let share = (ts - t1s)/(t2s - t1s)
-let toff = toffp
 
-* The NMOS half only conducts where its threshold lies below vdd, which the fast corners miss.
+* Each half counts only where it conducts in auto-zero: the NMOS half needs its threshold below
+* vdd, which the fast corners miss, and the PMOS half a threshold below the auto-zero level, which
+* ss_cold misses. With neither half on, no interval is printed and the row fails.
+let toff = 0
+if $pmoson_s > 0
+  meas tran toffp when v(azb1)=$offp_s rise=10
+  let toff = toffp
+end
 if $nmoson_s > 0
   meas tran toffn when v(xchain.xst1.az)=$offn_s fall=10
   if toffn > toff
@@ -196,7 +205,9 @@ end
 echo "span7_ns = $&span7"
 echo "tstep_lag_ns = $&lag"
 echo "tstep_lag_share = $&share"
-echo "tstep_after_off_ns = $&afteroff"
+if toff > 0
+  echo "tstep_after_off_ns = $&afteroff"
+end
 echo "tstep_tz3_lag_ns = $&lag3"
 echo "tstep_off00_max_v = $&off00"
 echo "tstep_off11_max_v = $&off11"

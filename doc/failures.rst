@@ -127,6 +127,23 @@ low-threshold; the latch bench runs at input common modes of 0.75 V and vdd - 0.
 ``latch_decision`` holds its decision time to the architecture's 5 ns. With 1 mV at the latch the
 bench reads 4.46 ns at ss_cold and 2.32 ns at tt.
 
+g1p ceiling read 100 mV short
+-----------------------------
+
+The chain bench printed the g1p margin as vdd minus 0.1 V minus the peak, while its row holds vdd
+minus the peak to 100 mV, so the budget was counted twice and ff_hot read 3.9 mV at VPIX 0.1 V below
+range. The bench now prints vdd minus the peak, and the same run reads 103.9 mV there (138.7 mV at
+code 1023).
+
+Test-step interval missing at ss_cold
+-------------------------------------
+
+The stagger bench took the stage-1 switch-off time from the PMOS half's threshold crossing. At ss_cold
+that half has a negative overdrive in auto-zero (-318 mV on the chain bench), so its gate never
+crosses the level and the measure failed, which voided the run. The bench now counts each half only
+where it conducts in auto-zero and prints no interval when neither does. At ss_cold the NMOS half
+alone gives 0.82 ns from switch off to the TSTEP edge.
+
 Testbench faults
 ----------------
 
