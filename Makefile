@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/autsac.toml
 CORNER ?= tt
 
-.PHONY: all logic run test lock fullramp bench clean
+.PHONY: all logic run test lock fullramp bench plots clean
 
 all: logic
 
@@ -36,6 +36,10 @@ bench: logic
 # Window against full-ramp conversion near code 1000
 fullramp: logic
 	$(SIGNOFF) sim $(CONFIG) fullramp --corner $(CORNER)
+
+# Plots of the last sign-off run, written to doc/
+plots:
+	$(PYTHON) doc/plots.py build/signoff/autsac/spec
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -7,11 +7,9 @@ come from a second reading of the plan, made in the same way. Each row gives the
 severity, the fix that is now in the circuit, logic or benches, and the run that covers it with the
 figure that run printed. A finding that a run still shows open is listed in ``signoff/pending``.
 
-Figures named "run A" are from ``signoff sim signoff/autsac.toml BENCH`` at every corner of its rows on
-commit 2c62691 (schematic, estimated wire loads). Figures named "run B" are from the whole
-``signoff run signoff/autsac.toml`` on commit b09ecfc, whose offset and supply benches and cells are
-the same as those of 2c62691. Figures named "chain run" are from ``signoff sim signoff/autsac.toml
-chain --corner C`` on commit 68883a7, whose chain bench and cells are also unchanged since.
+Every figure below is from the CI run of commit c79d260 (``.ci/run`` on a clean clone, which runs
+``signoff run signoff/autsac.toml`` whole), on the schematic with estimated wire loads. The bench
+that printed it is named in each row.
 
 Findings of the review
 ----------------------
@@ -33,9 +31,10 @@ Findings of the review
      - Transmission gates: a standard-threshold PMOS half (against leakage at ff_hot) and an lvt NMOS
        half 1 um long, whose threshold with body effect is about 0.68 V. The row
        ``az_switch_overdrive`` takes the stronger half.
-     - chain run: overdrive @R1OD@. Settled error of every loop at the end of auto-zero, after a
-       0.36 V step, at most 4e-9 mV at every corner. Phase margin of the loops at least @PM@ (run A,
-       stability).
+     - chain: overdrive of the stronger half 136.4 mV at tt, 114.8 mV at ss_cold (NMOS half, the PMOS
+       half is off by 318 mV), 73.8 mV at ss_hot, 664.3 mV at ff_hot and 257.3 mV at ff_cold. Settled
+       error of every loop at the end of auto-zero, after a 0.36 V step, at most 4e-9 mV at every
+       corner. stability: phase margin of the loops at least 90.9 degrees.
      - Loops settle at every corner. The 150 mV overdrive budget is missed at tt, ss_cold and ss_hot,
        listed.
    * - R2
@@ -44,16 +43,18 @@ Findings of the review
      - Diode loads in moderate inversion and a short tail (l = 0.5 um) whose current falls when cold
        and rises when hot, moving the auto-zero level the right way at both ends. The g1 nodes carry no
        extra capacitor (alpha 0.348).
-     - chain run: g1p margin at code 1023 and at VPIX 0.1 V below range @R2G1P@. Tail headroom
-       @R2TAIL@.
-     - Open at both ends, listed: g1p margin 3.9 mV at ff_hot and tail headroom 97.4 mV at ss_cold.
+     - chain: vdd minus the g1p peak at ff_hot, 138.7 mV at code 1023 and 103.9 mV at VPIX 0.1 V below
+       range. Tail headroom 97.4 mV at ss_cold, 231.0 mV at ss_hot, 408.4 mV at tt.
+     - g1p ceiling met. Tail headroom 2.6 mV short at ss_cold, listed.
    * - R3
      - The stagger sized on the conversion tau leaves 16 to 30 % of the TZ1 step, and at code 7 the
        release phase is too short.
      - high
      - Delays sized on the release tau (tau_rel), with Cc = 50 fF. The stagger bench measures tau_rel
        from a step on BPP after the release and prints t_d / tau_rel for every code.
-     - run A, stagger: @R3RATIO@. Release margin @R3MARGIN@ (convert). tz_ratio @TZRATIO@ (tztest).
+     - stagger: t_d / tau_rel at the default code 5.05 at ss_hot to 6.24 at ff_hot, 1.03 to 1.68 at code
+       0 and 7.98 to 9.53 at code 7. convert: release margin 2.24 (ss_hot) to 3.23. tztest: tz_ratio 0 %
+       at every corner.
      - Met.
    * - R4
      - A quarter-share diode load gives a stage gain of 4 at most, so the latch offset refers to 1.4 to
@@ -61,7 +62,7 @@ Findings of the review
      - high
      - The diode carries about 1 uA of the 2.5 uA branch in moderate inversion, the rest from PMOS
        current sources, with the pair at w = 2 um.
-     - chain run: gains @R4GAIN@.
+     - chain: gains 5.05, 5.05 and 6.06 at ff_hot, up to 6.50, 6.51 and 7.75 at ss_cold and ff_cold.
      - Met, with 0.05 to spare at ff_hot.
    * - R5
      - A ramp move during the release lands on a stage still in auto-zero and shifts the code by 8 to
@@ -69,7 +70,7 @@ Findings of the review
      - high
      - A preset phase of 4 cycles after the 20-cycle release phase, inside which the window bench moves
        the ramp.
-     - run A, fullramp: full-ramp code minus window code @R5DIFF@ near code 1000.
+     - fullramp: both codes 1001 at tt and at ff_hot (ideal 1000.4), a difference of 0.
      - Met.
    * - R6
      - A slow offset window pins the TZ3 reading at its start and clips mismatch tails.
@@ -77,21 +78,22 @@ Findings of the review
      - Each reading is a coarse pass at 1 mV a clock and a fine pass at 0.1 mV a clock around its
        crossing. A reading whose first strobe returns 1, or that never crosses, is an error.
      - Tests of the reading script (``tests/test_measure.py``): a known step, a pinned reading and a
-       missing crossing, the last two of which must fail. run A, tztest: tz3_shift @TZ3@.
+       missing crossing, the last two of which must fail. tztest: tz3_shift 18.0 to 19.9 mV.
      - Met.
    * - R7
      - A strobe shortly before TZ3 freezes latch kickback on stage 3.
      - medium
      - The latch strobes only while ``en`` is high, and ``en`` rises at the end of the preset phase.
-     - run A, logic: the self-checking bench flags ``en`` high during auto-zero, release or preset,
-       @LOGIC@ failures.
+     - logic: the self-checking bench flags ``en`` high during auto-zero, release or preset, and reports
+       0 failures.
      - Met for the logic. The model row that would show the residue is not built, listed.
    * - R8
      - The delay reading takes a threshold with lag and a coarse phase, and reads 1 to 5 ns short.
      - medium
      - The threshold is the mean of the falling and the rising crossing of a slow triangle, and the
        worst phase is bisected six times, to 0.31 ns.
-     - run A, delay: td @R8TD@. The tests of the delay script use trials with known waits and phases.
+     - delay: td 29.30 ns at tt to 32.96 ns at ss_cold. The tests of the delay script use trials with
+       known waits and phases.
      - Met against 40 ns. The 20 ns stretch row is missed.
    * - R9
      - A single-tau model cannot hold 0.5 mV at code 0.
@@ -105,7 +107,8 @@ Findings of the review
        passes falsely.
      - medium
      - With TSEL = 01, TSTEP is driven from the stage-1 switch gate.
-     - run A, stagger: switch off to TSTEP edge @R10AFTER@, over TZ1 to TZ2 @R10SHARE@.
+     - stagger: switch off to TSTEP edge 0.41 ns (ff_cold) to 0.89 ns (ss_hot), 0.011 to 0.020 of TZ1 to
+       TZ2.
      - Met.
    * - R11
      - A planted fault on the offset row costs about 50 CPU minutes, and a TSEL or DCODE change during a
@@ -120,13 +123,15 @@ Findings of the review
        1.98 V with Cpix = 200 fF.
      - high
      - Cpix = Cramp = 250 fF with the minimum 1 x 1 um Ct.
-     - run A, tztest: tz3_shift @TZ3CORNERS@.
+     - tztest: tz3_shift 19.9 mV at ss_cold and ss_hot (1.62 V), 19.2 mV at tt, 18.0 mV at ff_hot and
+       ff_cold (1.98 V).
      - Met.
 
 Second reading of the plan
 --------------------------
 
-Each case was first run on the shortest bench that shows it.
+Cases C1 and C3 were run on the shortest benches that show them (leak, fullramp at ff_hot, latch
+and logic). C2 follows from the capacitor network, so it was fixed there without a mismatch run.
 
 .. list-table::
    :header-rows: 1
@@ -145,15 +150,17 @@ Each case was first run on the shortest bench that shows it.
      - Anti-parallel lvt PMOS diodes clamp each stage's outputs, and the PMOS halves of the auto-zero
        switches are standard threshold. Rows ``held_margin``, ``held_leak`` and ``fullramp_agreement``
        at ff_hot.
-     - run A, fullramp: held margin @C1MARGIN@, full-ramp minus window code @R5DIFF@. run A, leak:
-       @C1LEAK@.
+     - fullramp: held margin 184.4 mV at tt and 210.9 mV at ff_hot over the whole ramp, codes equal.
+       leak: -0.94 pA into the held input at ff_hot, the largest of all corners.
      - Fixed.
    * - C2
      - Cpix against Cramp is a gain error of 0.35 % at one sigma, so about one channel in nine misses
        6 LSB near code 1000, while the code row has no mismatch samples.
-     - S2 connects BPP to VRAMP, which rests at VREF until the count phase, and Cramp's bottom plate sits
-       on VREF. One capacitor carries both the pixel and the ramp, so their ratio has no mismatch.
-     - run A, convert: code error @C2CODE@ at three inputs.
+     - S2 connects BPP to VRAMP, which rests at VREF until the count phase, and Cramp's bottom plate
+       sits on
+       VREF. One capacitor carries both the pixel and the ramp, so their ratio has no mismatch.
+     - convert: code error 0.6 to 1.4 LSB at three inputs at every corner. A mismatch run of the code
+       row is not made yet.
      - Fixed.
    * - C3
      - ``dout`` keeps the previous conversion's 1, and the first strobe after ``en`` rises is not
@@ -161,8 +168,10 @@ Each case was first run on the shortest bench that shows it.
      - ``en`` changes only on the falling clock edge, strobe 0 is the first rising edge with ``en``
        high and coincides with the ramp start, and ``en`` low clears ``dout``. The convert bench runs
        its three conversions back to back.
-     - run A, latch: ``dout`` after ``en`` low @C3LATCH@. run A, logic: the bench checks that ``en``
-       moves only while the clock is low. run A, convert: three back-to-back conversions.
+     - latch: ``dout`` at most 0.17 mV after ``en`` falls and at the first strobe of the next enable
+       with a negative input, and an enable that rises while the clock is high waits for the next rising
+       edge. logic: the bench checks that ``en`` moves only while the clock is low. convert: three
+       back-to-back conversions.
      - Fixed.
 
 Found in the first landing
@@ -182,9 +191,9 @@ design failures.
    * - Minimum standard-threshold sampler switches are nearly off between 0.7 and 0.9 V at ss_cold, so
        BPP lags the pixel and the ramp by tens of millivolts.
      - Low-threshold transmission gates 2 um wide. Row ``sampler_settle``.
-     - run A, sampler: settling error @SAMPSETTLE@, ramp lag @SAMPLAG@.
+     - sampler: settling error at most 2e-5 mV, ramp lag at most 0.13 mV (ss_cold).
      - Fixed.
    * - The latch's standard-threshold cross-coupled pair hardly regenerates at 1.62 V and -40 C.
      - Low-threshold cross-coupled pair and preamplifier loads. Row ``latch_decision``.
-     - run A, latch: @LATCHT@.
+     - latch: strobe to ``dout`` 1.39 ns (ff_cold) to 4.46 ns (ss_cold) with 1 mV at the latch.
      - Fixed.

@@ -1,0 +1,75 @@
+"""Draws the datasheet plots from the run folders of a sign-off run (default build/signoff/autsac/spec)."""
+
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+
+
+def figures(path, name):
+    """Every value printed as 'name = number' in one log, in order."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"{path}: no such file")
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$")
+    values = []
+    with open(path) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match:
+                values.append(float(match.group(1)))
+    if not values:
+        raise SystemExit(f"{path}: no {name}")
+    return values
+
+
+def stagger(spec, out):
+    fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for corner in CORNERS:
+        log = os.path.join(spec, "stagger", corner, "run.log")
+        ratios = [figures(log, f"ratio{code}")[0] for code in range(8)]
+        axis.plot(range(8), ratios, marker="o", label=corner)
+    axis.axhline(5, color="grey", linestyle="--", linewidth=1)
+    axis.axvline(4, color="grey", linestyle=":", linewidth=1)
+    axis.set_xlabel("delay code")
+    axis.set_ylabel("t_d / tau_rel")
+    axis.set_title("Release delay over the release time constant")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def offset(spec, out):
+    fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    folder = os.path.join(spec, "offset")
+    for position, corner in enumerate(CORNERS):
+        runs = sorted(name for name in os.listdir(folder) if name.startswith(corner + "_sample_"))
+        if not runs:
+            raise SystemExit(f"{folder}: no samples at {corner}")
+        values = [figures(os.path.join(folder, run, "post.log"), "vos_mv")[0] for run in runs]
+        axis.plot([position] * len(values), values, linestyle="none", marker="_", markersize=12)
+    axis.axhline(3, color="grey", linestyle="--", linewidth=1)
+    axis.axhline(-3, color="grey", linestyle="--", linewidth=1)
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("residual offset (mV)")
+    axis.set_title("Offset of each mismatch sample")
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main():
+    spec = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/autsac/spec"
+    here = os.path.dirname(os.path.abspath(__file__))
+    stagger(spec, os.path.join(here, "stagger.png"))
+    offset(spec, os.path.join(here, "offset.png"))
+
+
+if __name__ == "__main__":
+    main()

@@ -27,7 +27,48 @@ mismatch to Cramp (whose bottom plate sits on VREF) adds no gain error.
 
 ## Results
 
-RESULTS_TABLE
+The value is the worst over the corners of each row. The first twelve rows are the specification's,
+the next four its rows not built yet and its stretch rows, and the rest are the project's own rows for
+the budgets of the architecture. "CI, c79d260" is the CI run of that commit (`.ci/run` on a clean
+clone, 2026-12-25, last line `SIGNOFF OPEN`), and the design review table gives the
+figures of each bench from the same run.
+
+| Figure | Limit | Value | Corner | Schematic | Run |
+|---|---|---|---|---|---|
+| Residual offset, \|mean\| + 3 sigma (offset) | within ±3 mV | 0.77 mV | ff_hot, 30 samples | autsac_channel | CI, c79d260 |
+| Offset change over 1.62 to 1.98 V (psrr) | within ±0.5 mV | -0.2 mV | ff_hot sample 5 | autsac_channel | CI, c79d260 |
+| Offset change over -40 to 105 C (tempdrift) | within ±1 mV | -0.3 mV | ff_hot sample 8 | autsac_channel | CI, c79d260 |
+| TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0 % | every corner | autsac_channel | CI, c79d260 |
+| TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 19.9 mV | ff_hot, ss_cold | autsac_channel | CI, c79d260 |
+| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 32.96 ns | ss_cold | autsac_channel | CI, c79d260 |
+| Code error at three inputs (code) | within ±6 LSB | 1.4 LSB | every corner | autsac_channel | CI, c79d260 |
+| Code error at typical (code_tt) | within ±6 LSB | 1.4 LSB | tt | autsac_channel | CI, c79d260 |
+| Supply current (supply) | at most 60 uA | 29.55 uA | tt | autsac_channel | CI, c79d260 |
+| Auto-zero loop phase margin (stability) | at least 60 deg | 90.9 deg | ss_cold | autsac_stage | CI, c79d260 |
+| Control-logic bench failures (logic_bench) | 0 | 0 | RTL | autsac_ctrl | CI, c79d260 |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | autsac_ctrl | CI, c79d260 |
+| Model minus transistors (model) | within ±0.5 mV | not built |  |  |  |
+| Setup, hold, routing of the logic (flow rows) | no negative slack, no violation | not built |  |  |  |
+| Input noise, stretch (noise) | at most 400 uV | 884 uV, missed | ff_hot | autsac_stage | CI, c79d260 |
+| Decision delay, stretch (delay_fast) | at most 20 ns | 32.96 ns, missed | ss_cold | autsac_channel | CI, c79d260 |
+| Release margin (release_margin) | at least 1.2 | 2.24 | ss_hot | autsac_channel | CI, c79d260 |
+| Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.46 ns | ss_cold | autsac_latch | CI, c79d260 |
+| Stage gains (stage_gain1 to 3) | at least 5 | 5.05, 5.05, 6.06 | ff_hot | autsac_chain | CI, c79d260 |
+| vdd minus g1p peak (g1p_margin) | at least 100 mV | 103.9 mV | ff_hot | autsac_chain | CI, c79d260 |
+| Tail headroom (tail_headroom) | at least 100 mV | 97.4 mV, missed | ss_cold | autsac_chain | CI, c79d260 |
+| Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 73.8 mV, missed | ss_hot | autsac_chain | CI, c79d260 |
+| Default delay over release tau (stagger_default) | at least 5 | 5.05 | ss_hot | autsac_stagger | CI, c79d260 |
+| Switch off to TSTEP edge (tstep_after_switch) | positive | 0.41 ns | ff_cold | autsac_stagger | CI, c79d260 |
+| That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.020 | ss_hot | autsac_stagger | CI, c79d260 |
+| Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | autsac_sampler | CI, c79d260 |
+| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | 0 | tt, ff_hot | autsac_channel | CI, c79d260 |
+| Held input below vdd, full ramp (held_margin) | at least 100 mV | 184.4 mV | tt | autsac_channel | CI, c79d260 |
+| Leakage into a held input (held_leak) | within ±5 pA | -0.94 pA | ff_hot | autsac_stage switches | CI, c79d260 |
+
+![Residual offset of each mismatch sample](doc/offset.png)
+![Release delay over the release time constant](doc/stagger.png)
+
+The plots are drawn from the same run by `make plots` (`doc/plots.py`).
 
 Every figure is from the schematic (transistors with estimated wire loads), none yet from an extracted
 layout or the model. Open rows and parts not built yet are listed in `signoff/pending`, which CI
@@ -48,7 +89,8 @@ Two commands do everything on a fresh machine, after `python3 -m pip install -r 
 | `make test` | runs the measurement tests and then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `make bench BENCH=delay CORNER=ss_hot` runs one bench at one corner while designing, and
-`make fullramp CORNER=tt` converts one input near code 1000 both in a window and over the whole ramp.
+`make fullramp CORNER=tt` converts one input near code 1000 both in a window and over the whole ramp,
+and `make plots` draws the plots above from the last sign-off run.
 `.ci/run` installs the Python packages and runs `make test`.
 
 ## Files
@@ -60,4 +102,4 @@ Two commands do everything on a fresh machine, after `python3 -m pip install -r 
 | `benches/` | ngspice decks named after the figures they print, the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
 | `signoff/` | the locked limits (`autsac.limits.toml`, copied by `make lock`), the configuration `autsac.toml`, and `pending` |
 | `tests/` | tests of the measurement scripts, with their synthetic inputs in `tests/cases/` |
-| `doc/` | the design review table, the design failures and the CPU time of each bench |
+| `doc/` | the design review table, the design failures, the CPU time of each bench, and the plots with `plots.py`, which draws them |
