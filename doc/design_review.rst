@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any design work, by reading and hand calculation. The
-twelve findings R1 to R12 below are those of the Autsac design review of the architecture, and C1 to C3
-come from a second reading of the plan, made in the same way. Each row gives the failing case, its
-severity, the fix that is now in the circuit, logic or benches, and the run that covers it with the
-figure that run printed. A finding that a run still shows open is listed in ``signoff/pending``.
+The plan of the channel went through a design review before any design work, by reading and hand
+calculation. The twelve findings R1 to R12 below are those of the Autsac design review of the
+architecture, and C1 to C3 come from a second reading of the plan, made in the same way. Each row
+gives the failing case, its severity, the fix that is now in the circuit, logic or benches, and the
+run that covers it with the figure that run printed. A finding that a run still shows open is listed
+in ``signoff/pending``.
 
 Every figure below is from the CI run of commit c79d260 (``.ci/run`` on a clean clone, which runs
 ``signoff run signoff/autsac.toml`` whole), on the schematic with estimated wire loads. The bench

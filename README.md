@@ -31,7 +31,8 @@ The value is the worst over the corners of each row. The first twelve rows are t
 the next four its rows not built yet and its stretch rows, and the rest are the project's own rows for
 the budgets of the architecture. "CI, c79d260" is the CI run of that commit (`.ci/run` on a clean
 clone, 2026-12-25, last line `SIGNOFF OPEN`), and the design review table gives the
-figures of each bench from the same run.
+figures of each bench from the same run. The CI run of ec2e879, which changed only documents,
+plots and the Python requirements, printed the same table.
 
 | Figure | Limit | Value | Corner | Schematic | Run |
 |---|---|---|---|---|---|
