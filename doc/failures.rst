@@ -114,7 +114,7 @@ plus or minus 3 sigma (sigma 0.245 mV).
 Latch too slow to regenerate at 1.62 V and -40 C
 ------------------------------------------------
 
-The whole-channel sign-off run failed the supply row at ss_cold and ff_cold (the offset at 1.62 V and
+The whole-channel sign-off run failed the psrr row (offset change over supply) at ss_cold and ff_cold (the offset at 1.62 V and
 -40 C was 1.2 to 3.8 mV lower than at 1.98 V), the temperature row at ss_hot (whose cold reading is at
 1.62 V) and the delay bench at ss_cold, which found no decision. Internal nodes of an offset reading at
 ss_cold without mismatch showed the chain crossing zero at the right ramp level at both supplies, but
