@@ -27,7 +27,7 @@ vtstepn tstepn 0 0
 xdut bpp bpn vref tstep tstepn azb1 azb2 azb3 outp outn nbias pbias vdd vss autsac_chain
 
 * latch preamplifier as the stage-3 load, with the strong-arm gates on its outputs
-XLPT ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XLPT ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XLPP pren outn ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XLPN prep outp ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XLPLP prep prep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -41,9 +41,12 @@ cwoutn outn vss 2f
 * auto-zero operating point
 op
 let vaz = v(xdut.g1p)
-let headroom = 1000*(v(xdut.xst1.tail) - @m.xdut.xst1.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom1 = 1000*(v(xdut.xst1.tail) - @m.xdut.xst1.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom2 = 1000*(v(xdut.xst2.tail) - @m.xdut.xst2.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom3 = 1000*(v(xdut.xst3.tail) - @m.xdut.xst3.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let idiode = 1e6*@m.xdut.xst1.xmdiop.msky130_fd_pr__pfet_01v8_lvt[id]
 let swodp = 1000*(vaz - abs(@m.xdut.xst1.xmswpp.msky130_fd_pr__pfet_01v8[vth]))
-let swodn = 1000*(v(vdd) - vaz - @m.xdut.xst1.xmswnp.msky130_fd_pr__nfet_01v8_lvt[vth])
+let swodn = 1000*(v(vdd) - vaz - @m.xdut.xst1.xmswnp.msky130_fd_pr__nfet_03v3_nvt[vth])
 
 * The switch is a transmission gate, so its overdrive is that of the half that carries the loop.
 let swod = swodp
@@ -55,7 +58,10 @@ end
 let istage = 1e6*(@m.xdut.xst1.xmtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xst2.xmtail.msky130_fd_pr__nfet_01v8[id]
 + + @m.xdut.xst3.xmtail.msky130_fd_pr__nfet_01v8[id])
 set vaz_s = "$&vaz"
-set headroom_s = "$&headroom"
+set headroom1_s = "$&headroom1"
+set headroom2_s = "$&headroom2"
+set headroom3_s = "$&headroom3"
+set idiode_s = "$&idiode"
 set swod_s = "$&swod"
 set swodp_s = "$&swodp"
 set swodn_s = "$&swodn"
@@ -163,7 +169,10 @@ echo "gain3 = $&gain3"
 echo "offset_split = $&split"
 echo "alpha = $&alpha"
 echo "vaz_v = $vaz_s"
-echo "tail_headroom_mv = $headroom_s"
+echo "tail_headroom_mv = $headroom1_s"
+echo "tail_headroom_mv = $headroom2_s"
+echo "tail_headroom_mv = $headroom3_s"
+echo "diode_current_ua = $idiode_s"
 echo "g1p_peak_margin_mv = $&peak_margin"
 echo "g1p_peak_margin_mv = $&peak_margin_low"
 echo "held_margin_mv = $&held_margin"

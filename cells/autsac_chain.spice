@@ -8,12 +8,14 @@ XCPIXP g1p bpp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCPIXN g1n bpn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPP g1p vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPN g1n vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* Ct 1x1 um: the smallest MIM, 2.76 fF, gives about 20 mV at the input for a full-swing step
-XCTP g1p tstep sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCTN g1n tstepn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-* 10x10 um to vss brings alpha down to about 0.35, so the g1p peak at code 1023 stays under the ff_hot ceiling
-XCALP g1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCALN g1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Ct 1.3x1.3 um, 4.2 fF: a step of VREF (1.2 V) moves the input by Ct/Cpix x 1.2 V, 20 mV nominal
+* and 18.0 to 22.7 mV over the capacitor corners, whatever the supply
+XCTP g1p tstep sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCTN g1n tstepn sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* 14x14 um to vss brings alpha down to about 0.28, so the g1p peak at code 1023 stays 100 mV under
+* vdd at fs and ff hot, where the auto-zero level is highest
+XCALP g1p vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCALN g1n vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * stage 1
 XST1 g1p g1n o1p o1n azb1 nbias pbias vdd vss autsac_stage

@@ -32,7 +32,7 @@ XMNS3 strobe strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.
 * The strong-arm pair kicks its gates by half a volt at every strobe and reset. Fed straight from stage 3,
 * that kick pumped charge onto the held stage-3 inputs (about 2 mV a clock there, 6 mV at the input), so
 * the latch is fed through this small diode-loaded pair, which takes the kick on its own outputs.
-XMPT ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the 2 uA unit of the bias mirror
+XMPT ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ one 2 uA unit of the bias mirror
 XMPP pren inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small gate, so little of the kick couples back through Cgd
 XMPN prep inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMPP
 XMPLP prep prep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode load, gain near 2; low threshold keeps the latch pair's gates near 1 V at ss_cold, 1.62 V
