@@ -17,10 +17,10 @@ XCPIXP g1p bpp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCPIXN g1n bpn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPP g1p vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPN g1n vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCTP g1p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCTN g1n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCALP g1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCALN g1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCTP g1p vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCTN g1n vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCALP g1p vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCALN g1n vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 CWG1P g1p vss 2f
 CWG1N g1n vss 2f
 

@@ -21,8 +21,8 @@ rbpn vref bpn 2k
 XS1l1 gpl1 gnl1 o1pl1 o1nl1 vdd nbias pbias vdd vss autsac_stage
 XRSWPPl1 fbpl1 low o1nl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWPNl1 fbnl1 low o1pl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNPl1 fbpl1 vdd o1nl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNNl1 fbnl1 vdd o1pl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWNPl1 fbpl1 vdd o1nl1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWNNl1 fbnl1 vdd o1pl1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 LBRPl1 fbpl1 gpl1 1meg
 LBRNl1 fbnl1 gnl1 1meg
 CINJPl1 gpl1 injp 1
@@ -31,10 +31,10 @@ XCPIXPl1 fbpl1 bpp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCPIXNl1 fbnl1 bpn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPPl1 fbpl1 vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPNl1 fbnl1 vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCTPl1 fbpl1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCTNl1 fbnl1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCALPl1 fbpl1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCALNl1 fbnl1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCTPl1 fbpl1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCTNl1 fbnl1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCALPl1 fbpl1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCALNl1 fbnl1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 CWPl1 fbpl1 vss 2f
 CWNl1 fbnl1 vss 2f
 XS2l1 i2pl1 i2nl1 o2pl1 o2nl1 low nbias pbias vdd vss autsac_stage
@@ -56,17 +56,17 @@ XCPIXPl2 i1pl2 bpp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCPIXNl2 i1nl2 bpn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPPl2 i1pl2 vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPNl2 i1nl2 vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCTPl2 i1pl2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCTNl2 i1nl2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCALPl2 i1pl2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCALNl2 i1nl2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCTPl2 i1pl2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCTNl2 i1nl2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCALPl2 i1pl2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCALNl2 i1nl2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 CWPl2 i1pl2 vss 2f
 CWNl2 i1nl2 vss 2f
 XS2l2 gpl2 gnl2 o2pl2 o2nl2 vdd nbias pbias vdd vss autsac_stage
 XRSWPPl2 fbpl2 low o2nl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWPNl2 fbnl2 low o2pl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNPl2 fbpl2 vdd o2nl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNNl2 fbnl2 vdd o2pl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWNPl2 fbpl2 vdd o2nl2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWNNl2 fbnl2 vdd o2pl2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 LBRPl2 fbpl2 gpl2 1meg
 LBRNl2 fbnl2 gnl2 1meg
 CINJPl2 gpl2 injp 1
@@ -89,10 +89,10 @@ XCPIXPl3 i1pl3 bpp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCPIXNl3 i1nl3 bpn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPPl3 i1pl3 vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCRAMPNl3 i1nl3 vref sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCTPl3 i1pl3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCTNl3 i1nl3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCALPl3 i1pl3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCALNl3 i1nl3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCTPl3 i1pl3 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCTNl3 i1nl3 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCALPl3 i1pl3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCALNl3 i1nl3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 CWPl3 i1pl3 vss 2f
 CWNl3 i1nl3 vss 2f
 XS2l3 i2pl3 i2nl3 o2pl3 o2nl3 low nbias pbias vdd vss autsac_stage
@@ -103,8 +103,8 @@ CWNl32 i2nl3 vss 1f
 XS3l3 gpl3 gnl3 o3pl3 o3nl3 vdd nbias pbias vdd vss autsac_stage
 XRSWPPl3 fbpl3 low o3nl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWPNl3 fbnl3 low o3pl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNPl3 fbpl3 vdd o3nl3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNNl3 fbnl3 vdd o3pl3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWNPl3 fbpl3 vdd o3nl3 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWNNl3 fbnl3 vdd o3pl3 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 LBRPl3 fbpl3 gpl3 1meg
 LBRNl3 fbnl3 gnl3 1meg
 CINJPl3 gpl3 injp 1

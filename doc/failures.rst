@@ -37,7 +37,8 @@ NMOS switch halves without overdrive at ss_cold
 At ss_cold the auto-zero level leaves the PMOS switch halves with little overdrive, so the NMOS halves
 must carry the loop. At the minimum length the lvt NMOS threshold is about 0.85 V with body effect and
 the switch barely conducted. The threshold of this device falls with length (reverse short-channel
-effect), to about 0.68 V at l = 1 um, so the NMOS halves are drawn 1 um long.
+effect), to about 0.68 V at l = 1 um, so the NMOS halves were drawn 1 um long. That still left both
+halves off at ff, 1.62 V, -40 C (see the switch dead zone below), and the NMOS halves are now native.
 
 Tail current source and the corner levels
 -----------------------------------------
@@ -45,9 +46,9 @@ Tail current source and the corner levels
 A tail drawn at l = 2 um like its reference held its current over temperature, which left the
 auto-zero level too low at ss_cold (tail headroom and switch overdrive) and too high at ff_hot (g1p
 ceiling). At l = 0.5 um the tail runs at a lower inversion level, so its current falls when cold and
-rises when hot, which moves the auto-zero level the right way at both ends. A longer diode load and a
-larger pair were tried first and each cost gain at ff_hot. The tail headroom at ss_cold is still a few
-millivolts short of its 100 mV budget, which `signoff/pending` lists.
+rises when hot, which moved the auto-zero level the right way at both ends. A longer diode load and a
+larger pair were tried first and each cost gain at ff_hot. That tail made the diode current a
+difference of two unmatched currents, and it was replaced (see the entries on the stage bias below).
 
 Stage 3 load on the chain bench
 -------------------------------
@@ -156,3 +157,48 @@ Testbench faults
   the corner's own temperature first, then at -40 C and 105 C.
 - Two runs of the same bench at once share one run folder and overwrite each other's files, so each
   bench runs alone.
+
+Diode current set by a threshold difference
+-------------------------------------------
+
+With the tail 0.5 um long against a 2 um reference, the tail current followed the difference of two
+thresholds, and the diode current, half the tail less the PMOS source, was a small difference of two
+unmatched currents. Thirty mismatch samples of the auto-zero operating point at ss_cold gave diode
+currents of 0.31 to 0.96 uA (sigma 25 %) and a tail headroom of 47 to 161 mV. Every copy of the
+reference now has the reference's length (NMOS 2 um, PMOS 4 um) and is ratioed by width, and the chain
+bench prints the diode current and each stage's headroom, which rows hold over 10 samples at ss_cold.
+
+No auto-zero level window at a fixed diode current
+--------------------------------------------------
+
+A ratioed tail holds the diode current near 0.9 uA at every corner, so the auto-zero level no longer
+moves the right way with temperature. The first cut's diode (w = 0.6 um, l = 1 um) with alpha 0.348
+then gave 90 mV of tail headroom at ss_cold and 13 mV of g1p margin at fs, 1.98 V, 105 C (DC sweep of
+one stage in auto-zero at each corner). Four changes were tried, each on the chain bench at eight
+corners and with 10 mismatch samples at ss_cold:
+
+- Diode w = 1 um, l = 2 um, whose VSG changes less from cold to hot, and a 12 um capacitor from each
+  g1 node to vss (alpha 0.31). Headroom 109 mV at ss_cold, but 91.8 mV in one sample, and a diode
+  current sigma of 9.7 % from the 2 um PMOS mirrors.
+- PMOS mirrors 4 um long (16 um2 of reference), 14 um capacitors (alpha 0.28), diode w = 1.2 um. The
+  spread fell to 6.5 %, but the gain at fs_hot fell to 4.79 through the swing clamp's conductance, and a
+  1 um clamp brought it to 5.36 at the cost of a conversion tau of 5.05 ns at ss_hot, set by the
+  diode's gate area on the output.
+- The same at 1.5 times the stage current, for speed. The pair ran denser and the gains fell to 4.5
+  to 4.9.
+- Diode w = 0.9 um, l = 1.5 um and a 1.2 um clamp, now in the design: headroom 136.7 mV at ss_cold and
+  at least 124.2 mV in every sample, g1p margin at least 112.9 mV (fs_hot), gains at least 5.10 (ff,
+  1.62 V, 105 C) and a conversion tau of 4.6 ns at ss_hot. A 2 um clamp added only 0.04 to the gain and
+  cut the held margin at fs_hot to 87 mV, and a larger pair (5.6/0.5 um) added 16 mV of headroom but
+  cost 0.6 of gain through the coupling loss, so neither was kept.
+
+Switch dead zone at ff, 1.62 V, -40 C
+-------------------------------------
+
+At that crossing the auto-zero level sits near 0.97 V, where the standard PMOS half has -123 mV of
+overdrive and the lvt NMOS half, 1 um long, -2 mV (chain bench), so each loop closes only through
+subthreshold conduction. On the first cut this crossing raised the release tau by 44 % (design
+review, R17). The NMOS halves are now the native nfet_03v3_nvt, whose threshold stays
+within 0.1 V of zero with 0.95 V of body bias, so they have at least 0.45 V of overdrive in auto-zero
+at every corner and crossing. The PMOS halves stay, standard threshold, against leakage at ff_hot.
+
