@@ -43,7 +43,7 @@ vbpp bppsrc 0 pwl(0 1.2 8965n 1.2 8965.1n 1.205 9500n 1.205 9500.1n 1.2)
 rbpp bppsrc bpp 1k
 rbpn vref bpn 1k
 
-xdut az tsel1 tsel0 dcode2 dcode1 dcode0 azb1 azb2 azb3 tz3 tstep tstepn nbias pbias vdds 0 autsac_stagger
+xdut az tsel1 tsel0 dcode2 dcode1 dcode0 azb1 azb2 azb3 tz3 tstep tstepn vref nbias pbias vdds 0 autsac_stagger
 xchain bpp bpn vref tstep tstepn azb1 azb2 azb3 outp outn nbias pbias vdd 0 autsac_chain
 
 * wiring and the loads outside the chain
@@ -58,12 +58,14 @@ cloadn outn 0 10f
 
 .control
 * switch-off levels of stage 1 at the auto-zero point
-* The model names below must follow the stage's switch devices (standard PMOS, lvt NMOS).
+* The model names below must follow the stage's switch devices (standard PMOS, native NMOS).
+* The test step swings from vss to vref, so its edges are read against vref.
 op
 let vaz = v(xchain.g1p)
 let offp = vaz - abs(@m.xchain.xst1.xmswpp.msky130_fd_pr__pfet_01v8[vth])
-let offn = vaz + @m.xchain.xst1.xmswnp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let high = 0.9*v(vdd)
+let offn = vaz + @m.xchain.xst1.xmswnp.msky130_fd_pr__nfet_03v3_nvt[vth]
+let high = 0.9*v(vref)
+let tmid = 0.5*v(vref)
 set offp_s = "$&offp"
 set offn_s = "$&offn"
 set nmoson_s = 0
@@ -75,6 +77,7 @@ if offp > 0
   set pmoson_s = 1
 end
 set high_s = "$&high"
+set tmid_s = "$&tmid"
 
 save v(azb1) v(azb2) v(azb3) v(tstep) v(mid) i(vstag) v(xchain.xst1.az)
 + v(xchain.o1p) v(xchain.o1n) v(xchain.g1p) v(xchain.g1n)
@@ -113,7 +116,7 @@ let idd = (iframe*1040 + iidle*(80 + 1024*20))/(1040 + 80 + 1024*20)
 * test step on TZ1, frame 9
 meas tran t1s when v(azb1)=v(mid) rise=10
 meas tran t2s when v(azb2)=v(mid) rise=10
-meas tran ts when v(tstep)=v(mid) fall=1
+meas tran ts when v(tstep)=$tmid_s fall=1
 meas tran tsstart when v(tstep)=$high_s fall=1
 let lag = (ts - t1s)*1e9
 let share = (ts - t1s)/(t2s - t1s)
@@ -136,7 +139,7 @@ let afteroff = (tsstart - toff)*1e9
 
 * test step on TZ3, frame 10
 meas tran t3s when v(azb3)=v(mid) rise=11
-meas tran ts3 when v(tstep)=v(mid) fall=2
+meas tran ts3 when v(tstep)=$tmid_s fall=2
 let lag3 = (ts3 - t3s)*1e9
 
 * TSEL = 00 in frames 0 to 8 and 11 in frame 11 hold the step low
@@ -145,10 +148,11 @@ meas tran off11 max v(tstep) from=11800n to=12480n
 
 * release tau of stage 1
 * Frame 8 minus frame 7, 1040 ns apart, leaves stage 1's response to the bpp step alone, with
-* its own injection and the stage-2 release removed. The response opens with a jump of about
-* 15 % fed through the pair's gate-drain capacitance, so the tau is fitted on the tail between
-* the 50 % and 90 % points instead of read as a 63 % time. The final value is taken 1 ns before
-* TZ2 of frame 7.
+* its own injection and the stage-2 release removed. The tau comes from three equally spaced
+* points between 40 % and 80 % of the response, tau = h / ln(d1 / d2), which needs no final value.
+* The response opens with a jump of about 15 % fed through the pair's gate-drain capacitance, and
+* at ss_cold it overshoots its value at TZ2 by about 2 % while stage 2's loop settles, so a fit
+* against that value read the tau 10 % short. The gain is read 1 ns before TZ2 of frame 7.
 linearize v(xchain.o1p) v(xchain.o1n) v(xchain.g1p) v(xchain.g1n)
 let dt = 0.1e-9
 let shift = 1040e-9/dt
@@ -164,23 +168,26 @@ let n = length(dout)
 let yout = dout[n-1]
 let yin = din[n-1]
 let k = 1
-let half = -1
-let most = -1
+let lower = -1
+let upper = -1
 while k < n
-  if half < 0
-    if dout[k] >= 0.5*yout
-      let half = k - 1 + (0.5*yout - dout[k-1])/(dout[k] - dout[k-1])
+  if lower < 0
+    if dout[k] >= 0.4*yout
+      let lower = k
     end
   end
-  if most < 0
-    if dout[k] >= 0.9*yout
-      let most = k - 1 + (0.9*yout - dout[k-1])/(dout[k] - dout[k-1])
+  if upper < 0
+    if dout[k] >= 0.8*yout
+      let upper = k
       break
     end
   end
   let k = k + 1
 end
-let taurel = (most - half)*dt*1e9/ln(5)
+let h = floor((upper - lower)/2)
+let d1 = dout[lower+h] - dout[lower]
+let d2 = dout[lower+2*h] - dout[lower+h]
+let taurel = h*dt*1e9/ln(d1/d2)
 let gain1 = yout/yin
 set taurel_s = "$&taurel"
 set gain1_s = "$&gain1"

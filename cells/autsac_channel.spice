@@ -12,7 +12,7 @@ xbias ibias pbias vdd vss autsac_bias
 
 xsampler samp tz3 vpix vramp vref bpp bpn vdd vss autsac_sampler
 
-xstagger az tsel1 tsel0 dcode2 dcode1 dcode0 azb1 azb2 azb3 tz3 tstep tstepn ibias pbias vdd vss autsac_stagger
+xstagger az tsel1 tsel0 dcode2 dcode1 dcode0 azb1 azb2 azb3 tz3 tstep tstepn vref ibias pbias vdd vss autsac_stagger
 
 xchain bpp bpn vref tstep tstepn azb1 azb2 azb3 outp outn ibias pbias vdd vss autsac_chain
 

@@ -1,9 +1,8 @@
 * autsac_stagger
 .include autsac_delay.spice
 
-.subckt autsac_stagger az tsel1 tsel0 dcode2 dcode1 dcode0 azb1 azb2 azb3 tz3 tstep tstepn nbias pbias vdd vss
+.subckt autsac_stagger az tsel1 tsel0 dcode2 dcode1 dcode0 azb1 azb2 azb3 tz3 tstep tstepn vref nbias pbias vdd vss
 
-* The cell takes nbias for a uniform channel wiring but does not use it.
 * Every PMOS is at least 0.18 um long, because an off pfet_01v8 of 0.84 um or wider leaks 75 to
 * 200 nA at ff_hot when it is 0.15 um long.
 
@@ -12,39 +11,42 @@ XMAZP azb1 az vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58
 XMAZN azb1 az vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ pairs with XMAZP
 
 * code buffers
-XMD0P d0n dcode0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
+XMD0P d0n dcode0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter, also drives two plate switches
 XMD0N d0n dcode0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
-XMD0BP d0 d0n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ two switch gates only
-XMD0BN d0 d0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ two switch gates only
-XMD1P d1n dcode1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
+XMD0BP d0 d0n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ four switch gates
+XMD0BN d0 d0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ four switch gates
+XMD1P d1n dcode1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter, also drives two plate switches
 XMD1N d1n dcode1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
-XMD1BP d1 d1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ two switch gates only
-XMD1BN d1 d1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ two switch gates only
-XMD2P d2n dcode2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
+XMD1BP d1 d1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ four switch gates
+XMD1BN d1 d1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ four switch gates
+XMD2P d2n dcode2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter, also drives two plate switches
 XMD2N d2n dcode2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum inverter
-XMD2BP d2 d2n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ two switch gates only
-XMD2BN d2 d2n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ two switch gates only
+XMD2BP d2 d2n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ four switch gates
+XMD2BN d2 d2n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ four switch gates
+
+* replica half-stage
+* Sizes follow autsac_stage and must change with it: half the tail's width at its length, one
+* input device, one current source and one diode load, in the stage's auto-zero state with the
+* input device's gate on its drain. The replica diode then carries the stage's diode-load current
+* I_d, half the tail less the source, with the tail at the stage's own drain level. Its node vrep
+* is the ramp reset level and the gate of every copy of I_d in the delay cells.
+XMRT vtail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ half the width of XMTAIL
+XMRI vrep vrep vtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMINP
+XMRS vrep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=4 as=0.928 ad=0.928 ps=7.0 pd=7.0 $ as XMSRCP
+XMRD vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1.5 as=0.261 ad=0.261 ps=2.38 pd=2.38 $ as XMDIOP
 
 * wiring to both delay cells
 CW0 d0 vss 2f
 CW1 d1 vss 2f
 CW2 d2 vss 2f
-CWS isrc vss 2f
+CW0N d0n vss 2f
+CW1N d1n vss 2f
+CW2N d2n vss 2f
+CWR vrep vss 5f
 
 * delays
-XDLY2 azb1 azb2 isrc idle2 d2 d1 d0 vdd vss autsac_delay
-XDLY3 azb2 azb3 isrc idle3 d2 d1 d0 vdd vss autsac_delay
-
-* shared ramp current
-* The two ramps never charge at the same time, so one source serves both and gives them the
-* same current. It is steered to vss while both cells idle and never switched off, because
-* switching the mirror would kick pbias while the gain stages are being released.
-XMSRC isrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the unit width, about 1.3 uA
-XMDUMP vss dump isrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ matches the charge switch in each delay cell
-XMUP1 dump idle2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
-XMUP2 dump idle3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
-XMUN1 dump idle2 dstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
-XMUN2 dstack idle3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum NAND2
+XDLY2 azb1 azb2 vrep d2 d1 d0 d2n d1n d0n vdd vss autsac_delay
+XDLY3 azb2 azb3 vrep d2 d1 d0 d2n d1n d0n vdd vss autsac_delay
 
 * sampler track signal
 XMTZP tz3 azb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ one sampler gate and wiring
@@ -71,6 +73,7 @@ XMSNP azb1n azb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2
 XMSNN azb1n azb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull-down raises the threshold
 
 * test step AOI22 and driver
+* The driver swings between vss and vref, so the step on the input does not follow vdd.
 XMT1 tpu sel01 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ AOI22 pull-up, twice the width
 XMT2 tpu azb1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ AOI22 pull-up, twice the width
 XMT3 tstepb sel10 tpu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ AOI22 pull-up, twice the width
@@ -79,11 +82,11 @@ XMT5 tstepb sel01 tpa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 
 XMT6 tpa azb1n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ AOI22 series pull-down, twice the width
 XMT7 tstepb sel10 tpb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ AOI22 series pull-down, twice the width
 XMT8 tpb tz3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ AOI22 series pull-down, twice the width
-XMTDP tstep tstepb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ Ct and about 10 fF of wiring within 1 ns
+XMTDP tstep tstepb vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ Ct and about 10 fF of wiring within 1 ns
 XMTDN tstep tstepb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ pairs with XMTDP
 
 * twin driver, held low
-XMUDP tstepn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ matches XMTDP, held off
+XMUDP tstepn vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ matches XMTDP, held off
 XMUDN tstepn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ matches XMTDN, gives the twin the same low impedance
 
 .ends
