@@ -21,8 +21,8 @@ rbpn vref bpn 2k
 XS1l1 gpl1 gnl1 o1pl1 o1nl1 vdd nbias pbias vdd vss autsac_stage
 XRSWPPl1 fbpl1 low o1nl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWPNl1 fbnl1 low o1pl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNPl1 fbpl1 vdd o1nl1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNNl1 fbnl1 vdd o1pl1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWNPl1 fbpl1 vdd o1nl1 vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 as=0.203 ad=0.203 ps=1.98 pd=1.98
+XRSWNNl1 fbnl1 vdd o1pl1 vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 as=0.203 ad=0.203 ps=1.98 pd=1.98
 LBRPl1 fbpl1 gpl1 1meg
 LBRNl1 fbnl1 gnl1 1meg
 CINJPl1 gpl1 injp 1
@@ -65,8 +65,8 @@ CWNl2 i1nl2 vss 2f
 XS2l2 gpl2 gnl2 o2pl2 o2nl2 vdd nbias pbias vdd vss autsac_stage
 XRSWPPl2 fbpl2 low o2nl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWPNl2 fbnl2 low o2pl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNPl2 fbpl2 vdd o2nl2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNNl2 fbnl2 vdd o2pl2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWNPl2 fbpl2 vdd o2nl2 vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 as=0.203 ad=0.203 ps=1.98 pd=1.98
+XRSWNNl2 fbnl2 vdd o2pl2 vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 as=0.203 ad=0.203 ps=1.98 pd=1.98
 LBRPl2 fbpl2 gpl2 1meg
 LBRNl2 fbnl2 gnl2 1meg
 CINJPl2 gpl2 injp 1
@@ -103,8 +103,8 @@ CWNl32 i2nl3 vss 1f
 XS3l3 gpl3 gnl3 o3pl3 o3nl3 vdd nbias pbias vdd vss autsac_stage
 XRSWPPl3 fbpl3 low o3nl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRSWPNl3 fbnl3 low o3pl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNPl3 fbpl3 vdd o3nl3 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRSWNNl3 fbnl3 vdd o3pl3 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWNPl3 fbpl3 vdd o3nl3 vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 as=0.203 ad=0.203 ps=1.98 pd=1.98
+XRSWNNl3 fbnl3 vdd o3pl3 vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 as=0.203 ad=0.203 ps=1.98 pd=1.98
 LBRPl3 fbpl3 gpl3 1meg
 LBRNl3 fbnl3 gnl3 1meg
 CINJPl3 gpl3 injp 1

@@ -33,8 +33,8 @@ XMCLN outp outp outn outn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.2 as=0.122 ad=0
 * The auto-zero level runs from 0.72 V to 1.56 V over the corners. At ff, 1.62 V, -40 C (0.97 V) a
 * standard or lvt transmission gate has both halves below threshold, so the NMOS half is the native
 * device, whose threshold stays near 0 V with the body effect and which is on at every corner.
-XMSWNP inp az outn vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum native size, at least 0.45 V of overdrive in auto-zero
-XMSWNN inn az outp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ matched to XMSWNP
+XMSWNP inp az outn vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 as=0.203 ad=0.203 ps=1.98 pd=1.98 $ longest native bin, so a steered stage leaks under 2 pA into a held input (5.4 pA at l = 0.5 um); wide enough for 5 release tau in every sample at ss_hot
+XMSWNN inn az outp vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 as=0.203 ad=0.203 ps=1.98 pd=1.98 $ matched to XMSWNP
 * The PMOS halves are standard threshold. A fully steered stage holds its high output 0.2 V below vdd,
 * across the off switch to its own held input, and there an lvt PMOS leaks 4 nA at ff_hot.
 XMSWPP inp azb outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum width, its charge partly cancels the native half's at the hot corners

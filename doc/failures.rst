@@ -199,6 +199,64 @@ At that crossing the auto-zero level sits near 0.97 V, where the standard PMOS h
 overdrive and the lvt NMOS half, 1 um long, -2 mV (chain bench), so each loop closes only through
 subthreshold conduction. On the first cut this crossing raised the release tau by 44 % (design
 review, R17). The NMOS halves are now the native nfet_03v3_nvt, whose threshold stays
-within 0.1 V of zero with 0.95 V of body bias, so they have at least 0.45 V of overdrive in auto-zero
-at every corner and crossing. The PMOS halves stay, standard threshold, against leakage at ff_hot.
+within 0.1 V of zero with 0.95 V of body bias, so they are on in auto-zero at every corner and
+crossing. The PMOS halves stay, standard threshold, against leakage at ff_hot. At l = 0.5 um a native
+half let a steered stage leak 5.4 pA into its low held input at ss_hot (leak bench), over the 5 pA of
+the held_leak row. At l = 0.9 um, the longest that the kit's native model covers, it leaks 1.3 pA,
+and 0.7 um of width keeps the on-resistance low enough that the default delay stays above 5 release
+tau in every mismatch sample at ss_hot (5.22 at w = 0.42 um, 5.48 at 0.7 um).
 
+False early decision in TZ1 mode at ss_cold
+-------------------------------------------
+
+With the ratioed stage, tztest at ss_cold read a TZ1 shift of 2.0 mV (tz_ratio 8.85 %), while the old
+stagger against the same stage read the same 2 mV. The fine pass of the TZ1 reading decided at its
+second strobe, 2 mV above the true crossing. A probe of the chain nodes showed the cause. The ramp
+moves 0.5 V to its window start 50 ns before strobe 0, every stage saturates and then recovers, and
+the off-side PMOS source of each stage leaves triode and returns its channel charge to pbias. With
+0.5 pF of source gates on a 2 uA diode, pbias took about 50 ns to recover, so the source currents and
+the output common mode moved during the first strobes. In TZ1 mode stage 1 holds a 44 mV output
+offset (the stored test step), which turns that common-mode disturbance into a differential one, and
+stage 3 dipped 28 mV negative at the second strobe. The PMOS reference now runs at 8 uA, as four unit
+instances, and the same probe keeps stage 3 at least 240 mV positive there. tztest at ss_cold and tt
+then reads a TZ1 shift of 0 mV.
+
+One wide device against four units
+----------------------------------
+
+The first cut of the faster PMOS reference used one 64 um NMOS and one 16 um PMOS. Every source
+current rose by about 0.2 uA against the 16 um reference it copies, the diode current fell from 0.75
+to 0.50 uA at ss_cold and the g1p margin at fs_hot fell to 74 mV (chain bench). The reference is now
+four instances of the unit devices, and the chain bench reads the same levels as at 2 uA.
+
+Delay cell first cuts
+---------------------
+
+The delay cell that follows the load's gm took several cuts (stagger and short stagger benches):
+
+- Switching the discharge sink off let its drain collapse, and at release its channel charge pulled
+  the ramp down 41 mV. The sink is now steered to vdd during auto-zero, so its drain never collapses.
+- Starving only the Schmitt trigger's pull-down let its feedback device, fed from vdd, hold the inner
+  node up. The trip point sat near vdd and one delay ran 110 ns long. The whole pull-up side is now
+  starved, feedback included, and the pull-down uses low-threshold devices.
+- A cascode bias stack under the copy of the diode current left the copy PMOS 0.24 V at ss_cold,
+  1.62 V. The copy ran 11 to 15 % low and the default delay read 30 % high there. The stack was removed.
+- Unselected capacitor plates left floating moved the ss_cold delay by 8 %. Tying them to the ramp
+  brought code 0 to 1.15 to 1.36 release tau at every corner (it was 1.07 to 2.0).
+
+Release tau read short at ss_cold
+---------------------------------
+
+The stagger bench fitted tau_rel between the 50 % and 90 % points of stage 1's release response,
+against its value just before TZ2. At ss_cold the response overshoots by about 2 % while stage 2's
+loop settles, so that final value was wrong and tau_rel read 10 % short. Both stagger benches now fit
+three equally spaced points between 40 % and 80 %, which need no final value.
+
+Stability bench with copied switches
+------------------------------------
+
+The stability bench closes each loop through a replica of the auto-zero switch pair, and the replica
+still had the lvt NMOS halves after the stage moved to native ones. At ff, 1.62 V, -40 C it read a
+phase margin of 61.1 degrees through a replica that barely conducted. With the replica following the
+stage, every corner and crossing reads 96 degrees or more. The noise bench copies the input capacitors
+in the same way and was brought up to date with them.
