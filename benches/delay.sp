@@ -21,13 +21,19 @@ let phase = 0
 let early_index = 0
 alterparam vpix_v = $&vpix_v
 
-* Coarse pass, 1 mV a clock
-let top = vpix_v + 32e-3
+* Time step
+* The threshold pass and the trials are mostly count phase, where a 0.2 ns step costs no more than the
+* pacing of reading_tb.spice, so the pacing is moved past the end of every run.
+alterparam pace_shift = 1
+
+* Coarse pass, 1 mV a clock over 20 counts about the pixel
+* It runs at 1 ns, because the window that follows has 1 mV of margin below and 2 mV above.
+let top = vpix_v + 10e-3
 alterparam top = $&top
 alterparam step = 1m
-alterparam fall = 64
+alterparam fall = 20
 reset
-tran 0.2n 2450n
+tran 1n 1570n
 let half = v(vdd)[0] / 2
 meas tran coarse when v(dout)=$&half rise=1 from=1150n
 let level = top - floor((coarse - 1150e-9) / 20e-9) * 1e-3

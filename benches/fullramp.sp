@@ -3,9 +3,10 @@ Autsac conversion near code 1000 in a 128-count window and over the whole ramp
 .include channel_tb.spice
 
 * Schedule
-* The window conversion starts at 30 ns and the full-ramp one at 3.83 us. The ramp of the second falls
-* from VREF for 1040 counts, from its strobe 0, and never moves before it.
-.param ideal=1000.4 window={floor(ideal)-64}
+* The window conversion starts at 30 ns and the full-ramp one at 3.83 us. The window starts at
+* k0 = ideal code - 64, clipped to 0 to 896, and falls to code k0 + 127. The full ramp falls from VREF
+* at its strobe 0 to code 1023 at strobe 1023 and holds there, and never moves before strobe 0.
+.param ideal=1000.4 window={max(0, min(896, floor(ideal)-64))}
 .param vpix={vref_v-ideal*1m}
 .param p1=30n p2=3830n p3=40u p4=41u
 
@@ -14,8 +15,8 @@ vpixsrc vpix_src 0 {vpix}
 rpix vpix_src vpix 1k
 vrampsrc ramp_src 0 pwl(0 {vref_v}
 + {p1+1050n} {vref_v} {p1+1070n} {vref_v-window*1m} {p1+1120n} {vref_v-window*1m}
-+ {p1+3720n} {vref_v-(window+130)*1m} {p1+3760n} {vref_v}
-+ {p2+1120n} {vref_v} {p2+1120n+1040*20n} {vref_v-1040m})
++ {p1+3660n} {vref_v-(window+127)*1m} {p1+3720n} {vref_v-(window+127)*1m} {p1+3760n} {vref_v}
++ {p2+1120n} {vref_v} {p2+1120n+1023*20n} {vref_v-1023m})
 rramp ramp_src vramp 1k
 cramp_line vramp 0 100f
 
@@ -32,7 +33,7 @@ alterparam ideal = $ideal
 reset
 save v(vdd) v(clk) v(en) v(dout) v(vramp) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
 + v(c1) v(c0) v(xdut.xchain.g2p) v(xdut.xchain.g2n) v(xdut.xchain.g3p) v(xdut.xchain.g3n)
-tran 0.2n 25000n
+tran 0.2n 25460n
 set wr_singlescale
 set wr_vecnames
 let vdd_v = v(vdd)[0]

@@ -1,6 +1,7 @@
 * Coarse-then-fine threshold readings, one for each word of $conditions
-* The deck sets vary (none, supply, temperature or select) and conditions before this block runs.
-* A temperature of 'corner' leaves the corner's own.
+* The deck sets vary (none, supply, temperature or select), conditions, coarse_counts and follow before
+* this block runs. With follow = 1, every reading after the first is one fine pass of 4 mV about the
+* first, because the rows judge only the change, and a change of more than 2 mV fails them anyway.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -12,6 +13,11 @@ let number = 0
 let top = 0
 let half = 0
 let level = 0
+let first_level = 0
+let fine_stop = 1150e-9 + 41.5 * 20e-9
+let coarse_counts = $coarse_counts
+let coarse_stop = 1150e-9 + (coarse_counts + 1) * 20e-9
+let follow = $follow
 
 strcmp supply_mode $vary supply
 strcmp temperature_mode $vary temperature
@@ -19,7 +25,6 @@ strcmp select_mode $vary select
 
 foreach condition $conditions
   let number = number + 1
-  strcmp corner_temperature $condition corner
   if $supply_mode = 0
     alterparam vdd = $condition
   end
@@ -29,44 +34,56 @@ foreach condition $conditions
     alterparam tsel1 = $&select1
     alterparam tsel0 = $&select0
   end
-
-  * Coarse pass, 1 mV a clock over 64 counts about the pixel
-  let top = vpix_v + 32e-3
   alterparam vpix_v = $&vpix_v
-  alterparam top = $&top
-  alterparam step = 1m
-  alterparam fall = 64
-  reset
-  if $temperature_mode = 0
-    if $corner_temperature <> 0
+
+  if follow = 1 and number > 1
+    * One fine pass, 0.1 mV a clock over 4 mV about the first reading
+    let top = first_level + 2e-3
+  else
+    * Coarse pass, 1 mV a clock over coarse_counts about the pixel
+    * A threshold outside this window gives no crossing here, or a fine pass that is pinned or never
+    * crosses, and either is an error. The pass runs at 1 ns without pacing, because the fine window
+    * has a margin of 1 mV below and 2 mV above, and a latch decision a count early or late stays inside.
+    let top = vpix_v + coarse_counts * 0.5e-3
+    alterparam top = $&top
+    alterparam step = 1m
+    alterparam fall = $&coarse_counts
+    alterparam pace_shift = 1
+    reset
+    if $temperature_mode = 0
       option temp = $condition
     end
-  end
-  tran 0.2n 2450n
-  let half = v(vdd)[0] / 2
-  meas tran coarse when v(dout)=$&half rise=1 from=1150n
-  let index = floor((coarse - 1150e-9) / 20e-9)
-  let level = top - index * 1e-3
+    tran 1n $&coarse_stop
+    let half = v(vdd)[0] / 2
+    meas tran coarse when v(dout)=$&half rise=1 from=1150n
+    let index = floor((coarse - 1150e-9) / 20e-9)
+    let level = top - index * 1e-3
 
-  * Fine pass, 0.1 mV a clock over 4 mV about the coarse crossing
-  let top = level + 3e-3
+    * Fine pass, 0.1 mV a clock over 4 mV about the coarse crossing
+    let top = level + 3e-3
+  end
+
   alterparam top = $&top
   alterparam step = 0.1m
   alterparam fall = 40
+  alterparam pace_shift = 0
   reset
   if $temperature_mode = 0
-    if $corner_temperature <> 0
-      option temp = $condition
-    end
+    option temp = $condition
   end
-  tran 0.2n 1980n
+  tran 0.5n $&fine_stop
   let vdd_v = v(vdd)[0]
+  let half = vdd_v / 2
   meas tran step_before find v(xdut.tstep) at=600n
   meas tran step_after find v(xdut.tstep) at=1100n
   let clk = v(clk)
   let en = v(en)
   let dout = v(dout)
   let ramp = v(vramp)
+  if follow = 1 and number = 1
+    meas tran fine when v(dout)=$&half rise=1 from=1150n
+    let first_level = top - floor((fine - 1150e-9) / 20e-9) * 0.1e-3
+  end
   wrdata reading{$&number}.txt clk en dout ramp
   echo "reading number $&number condition $condition vpix $&vpix_v vdd $&vdd_v step_before $&step_before step_after $&step_after"
 end

@@ -1,9 +1,11 @@
-Autsac offset change from -40 C to 105 C, first read at the corner's own temperature
+Autsac offset change from -40 C to 105 C
 .include ../cells/autsac_channel.spice
 .include reading_tb.spice
 .control
 set vary = temperature
-set conditions = ( corner -40 105 )
+set conditions = ( -40 105 )
+set coarse_counts = 20
+set follow = 1
 .endc
 .include reading_control.spice
 .end

@@ -6,6 +6,7 @@ import pytest
 import autsac_measure as measure
 import convert
 import delay
+import fullramp
 import reading
 import waveforms
 
@@ -73,13 +74,55 @@ def test_missing_crossing_fails(tmp_path):
         measure.threshold(table, 1.8)
 
 
-def test_reading_checks_the_logic_code(tmp_path):
+def test_window_code_checks_the_logic_code(tmp_path):
     path = tmp_path / "conversion.txt"
     write_conversion(path, top=0.732, slope=1e-3, threshold=0.7003)
-    assert measure.reading(path, 1.8, 0, 1)["strobe"] == 32
+    assert measure.window_code(path, 1.8, 0, 1, 436) == 468
     write_conversion(path, top=0.732, slope=1e-3, threshold=0.7003, code=33)
     with pytest.raises(measure.MeasureError, match="logic stored 33"):
-        measure.reading(path, 1.8, 0, 1)
+        measure.window_code(path, 1.8, 0, 1, 436)
+
+
+# Windows at the ends of the range
+
+def test_window_start_is_clipped():
+    assert measure.window_start(500.6) == 436
+    assert measure.window_start(100.3) == 36
+    assert measure.window_start(30.5) == 0
+    assert measure.window_start(1000.4) == 896
+    assert measure.window_start(1040.4) == 896
+
+
+def test_window_past_the_end_saturates(tmp_path):
+    path = tmp_path / "conversion.txt"
+    top = 1.2 - 0.896
+    time, columns, _ = waveforms.conversion(0.0, top=top, slope=1e-3, threshold=1.2 - 1.0404, stop=3800e-9)
+    waveforms.write(path, time, columns, NAMES)
+    assert measure.window_code(path, 1.8, 0, 1, 896) == 1023
+
+
+def test_decision_after_the_last_strobe_saturates(tmp_path):
+    path = tmp_path / "conversion.txt"
+    top = 1.2 - 0.896
+    index = write_conversion(path, top=top, slope=1e-3, threshold=1.2 - 1.0236, stop=4000e-9)
+    assert index == 128
+    assert measure.window_code(path, 1.8, 0, 1, 896) == 1023
+
+
+def test_window_short_of_the_end_without_crossing_fails(tmp_path):
+    path = tmp_path / "conversion.txt"
+    time, columns, _ = waveforms.conversion(0.0, top=0.732, slope=1e-3, threshold=0.5, stop=3800e-9)
+    waveforms.write(path, time, columns, NAMES)
+    with pytest.raises(measure.MeasureError, match="no crossing"):
+        measure.window_code(path, 1.8, 0, 1, 436)
+
+
+def test_pinned_window_fails_unless_it_starts_at_vref(tmp_path):
+    path = tmp_path / "conversion.txt"
+    write_conversion(path, top=1.2, slope=1e-3, threshold=1.2005)
+    assert measure.window_code(path, 1.8, 0, 1, 0) == 0
+    with pytest.raises(measure.MeasureError, match="starts past the input"):
+        measure.window_code(path, 1.8, 0, 1, 36)
 
 
 # Currents and settling
@@ -148,12 +191,12 @@ def test_setup_lines(tmp_path):
 
 # Offset figures
 
-def reading_folder(folder, thresholds, stepped):
+def reading_folder(folder, thresholds, stepped, high=1.2):
     lines = []
     for number, (condition, offset_mv) in enumerate(thresholds.items(), start=1):
         level = 0.7 + offset_mv * 1e-3
         write_conversion(folder / f"reading{number}.txt", top=level + 2e-3, slope=0.1e-3, threshold=level + 0.05e-3)
-        before = 1.8 if stepped.get(condition) else 0.0
+        before = high if stepped.get(condition) else 0.0
         lines.append(f"reading number {number} condition {condition} vpix 0.7 vdd 1.8 "
                      f"step_before {before} step_after 0")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
@@ -172,6 +215,21 @@ def test_psrr_sign_in_both_orders(tmp_path, capsys):
     assert "dvos_mv = 0.800" in capsys.readouterr().out
 
 
+def test_tempdrift_sign_in_both_orders(tmp_path, capsys):
+    first = tmp_path / "first"
+    second = tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    reading_folder(first, {"-40": 0.4, "105": -0.2}, {})
+    reading_folder(second, {"-40": -0.2, "105": 0.4}, {})
+    reading.main("tempdrift", first)
+    out = capsys.readouterr().out
+    assert "vos_cold_mv = 0.400" in out
+    assert "dvos_mv = -0.600" in out
+    reading.main("tempdrift", second)
+    assert "dvos_mv = 0.600" in capsys.readouterr().out
+
+
 def test_tztest_ratio(tmp_path, capsys):
     reading_folder(tmp_path, {"0": 0.2, "1": 1.2, "2": 20.2}, {"1": True, "2": True})
     reading.main("tztest", tmp_path)
@@ -182,6 +240,12 @@ def test_tztest_ratio(tmp_path, capsys):
 
 def test_tztest_needs_the_step(tmp_path):
     reading_folder(tmp_path, {"0": 0.2, "1": 1.2, "2": 20.2}, {"2": True})
+    with pytest.raises(measure.MeasureError, match="did not step"):
+        reading.main("tztest", tmp_path)
+
+
+def test_tztest_step_that_stops_halfway_fails(tmp_path):
+    reading_folder(tmp_path, {"0": 0.2, "1": 1.2, "2": 20.2}, {"1": True, "2": True}, high=0.6)
     with pytest.raises(measure.MeasureError, match="did not step"):
         reading.main("tztest", tmp_path)
 
@@ -231,9 +295,8 @@ def test_convert_known_codes(tmp_path, capsys):
                                                 strobe0=1120e-9, stop=start + period)
         parts.append((time, columns))
     start = first + 3 * period
-    time = np.arange(start, start + 1045e-9, 0.1e-9)
-    columns = {name: np.zeros_like(time) for name in NAMES}
-    columns["clk"] = waveforms.clock(time)
+    time, columns, _ = waveforms.conversion(start, top=1.2 - 0.896, slope=1e-3, threshold=1.2 - 1040.4e-3,
+                                            strobe0=1120e-9, stop=start + 3760e-9)
     parts.append((time, columns))
     time = np.concatenate([part[0] for part in parts])
     columns = {name: np.concatenate([part[1][name] for part in parts]) for name in NAMES}
@@ -243,12 +306,40 @@ def test_convert_known_codes(tmp_path, capsys):
     columns["bpp"] = np.where(time < release + 100e-9, 0.7, 1.2 + 0.1 * settling)
     columns["idd"] = np.full_like(time, 20e-6)
     waveforms.write(tmp_path / "conversions.txt", time, columns, NAMES + ["az", "bpp", "idd"])
-    lines = ["setup vdd 1.8 vref 1.2 period 3.8e-6 first 3e-8"] + [f"conversion ideal {ideal}" for ideal in ideals]
+    lines = ["setup vdd 1.8 vref 1.2 period 3.8e-6 first 3e-8"] + [f"conversion ideal {ideal}" for ideal in ideals + [1040.4]]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     convert.main(str(tmp_path))
     out = capsys.readouterr().out
     assert "code = 101\ncode_err_lsb = 0.70" in out
     assert "code = 501\ncode_err_lsb = 0.40" in out
     assert "code = 901\ncode_err_lsb = 0.60" in out
+    assert out.count("code_err_lsb") == 3
     assert "idd_ua = 22.00" in out
+    assert "window_start = 896\nsat_code = 1023" in out
     assert "release_used_ns = 169.1" in out
+
+
+# Window against full ramp
+
+def test_fullramp_known_codes(tmp_path, capsys):
+    ideal = 1000.4
+    first, full = 30e-9, 3830e-9
+    threshold = 1.2 - ideal * 1e-3
+    window, window_columns, _ = waveforms.conversion(first, top=1.2 - 0.896, slope=1e-3, threshold=threshold,
+                                                     strobe0=1120e-9, stop=full)
+    whole, whole_columns, _ = waveforms.conversion(full, top=1.2, slope=1e-3, threshold=threshold - 1e-3,
+                                                   strobe0=1120e-9, stop=full + 22000e-9)
+    time = np.concatenate([window, whole])
+    columns = {name: np.concatenate([window_columns[name], whole_columns[name]]) for name in NAMES}
+    waveforms.write(tmp_path / "conversions.txt", time, columns, NAMES)
+    (tmp_path / "run.log").write_text(f"setup vdd 1.8 ideal {ideal} first 3e-8 full 3.83e-6\n")
+    fullramp.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "window_start = 896\nwindow_code = 1001\nfull_code = 1002" in out
+    assert "full_err_lsb = 1.60" in out
+    assert "code_diff = 1" in out
+
+
+def test_fullramp_without_its_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        fullramp.main(str(tmp_path))

@@ -17,6 +17,7 @@ module autsac_ctrl_tb;
     int failures = 0;
     int crossing = NEVER;
     int strobe_index = -1;
+    int strobes_seen = 0;
 
     autsac_ctrl dut (.*);
 
@@ -26,6 +27,7 @@ module autsac_ctrl_tb;
     always @(posedge clk) begin
         if (en) begin
             strobe_index = strobe_index + 1;
+            strobes_seen = strobes_seen + 1;
             dout <= #3 (strobe_index >= crossing);
         end
     end
@@ -56,6 +58,7 @@ module autsac_ctrl_tb;
         int cycles;
 
         crossing = target;
+        strobes_seen = 0;
         @(negedge clk) start = 1'b1;
         @(posedge clk) #1;
         start = 1'b0;
@@ -84,6 +87,11 @@ module autsac_ctrl_tb;
         @(negedge clk);
         @(negedge clk);
         if (en) flag("en still high after the code was stored");
+
+        // The decision of strobe k is stored at strobe k + 1, and with no crossing the count stops
+        // after strobe 1024, so the code saturates instead of wrapping.
+        if (strobes_seen != expected_code + 2)
+            flag($sformatf("crossing at strobe %0d took %0d strobes, expected %0d", target, strobes_seen, expected_code + 2));
     endtask
 
     initial begin

@@ -1,9 +1,14 @@
 """Waveform readings of the Autsac channel benches."""
 
+import math
 import os
 import sys
 
 import numpy as np
+
+LAST_CODE = 1023
+WINDOW_LEAD = 64
+WINDOW_COUNTS = 128
 
 
 class MeasureError(Exception):
@@ -113,18 +118,39 @@ def threshold(table, vdd, period=20e-9):
     return index, float(sample(time, table["ramp"], edges[index]))
 
 
-def reading(path, vdd, start, stop, period=20e-9):
-    """Threshold reading of a logic-driven conversion between two times.
+def window_start(ideal):
+    """First code k0 of the window about an ideal code, clipped so that the window lies inside the ramp."""
+    return min(max(math.floor(ideal) - WINDOW_LEAD, 0), LAST_CODE + 1 - WINDOW_COUNTS)
 
-    The code that the logic stored must equal the latch's strobe count.
+
+def window_code(path, vdd, start, stop, first_code, period=20e-9):
+    """Code of a conversion whose ramp starts at first_code: first_code plus the first strobe that
+    returned 1, saturated at 1023 as the counter is.
+
+    Strobes past code 1023 count as no crossing. No crossing reads 1023 only when the strobes reach
+    code 1023, and a first strobe that already returned 1 is an error unless the ramp starts at VREF.
+    Where the code lies inside the range, the code that the logic stored must equal the strobe count.
     """
     bits = [f"c{index}" for index in range(9, -1, -1)]
     table = window(load(path, ["time", "clk", "en", "dout", "ramp", "valid"] + bits), start, stop)
-    index, level = threshold(table, vdd, period)
-    code = logic_code(table["time"], [table[bit] for bit in bits], table["valid"], vdd)
-    if code != index:
-        raise MeasureError(f"logic stored {code}, latch first returned 1 at strobe {index}")
-    return {"strobe": index, "level": level}
+    time = table["time"]
+    edges = strobes(time, table["clk"], table["en"], vdd)
+    last = LAST_CODE - first_code
+    if len(edges) == 0:
+        raise MeasureError("no strobe with en high")
+    decisions = sample(time, table["dout"], edges[:last + 1] + 0.8 * period) > vdd / 2
+    ones = np.nonzero(decisions)[0]
+    if len(ones) == 0:
+        if len(edges) <= last:
+            raise MeasureError(f"no crossing in {len(edges)} strobes from code {first_code}")
+        return LAST_CODE
+    index = int(ones[0])
+    if index == 0 and first_code > 0:
+        raise MeasureError(f"first strobe already returned 1 (window from code {first_code} starts past the input)")
+    stored = logic_code(time, [table[bit] for bit in bits], table["valid"], vdd)
+    if stored != index:
+        raise MeasureError(f"logic stored {stored}, latch first returned 1 at strobe {index}")
+    return first_code + index
 
 
 def release_time(path, vdd, start, stop, tolerance):

@@ -1,6 +1,5 @@
 """Codes, supply current and release-phase margin of the convert bench."""
 
-import math
 import os
 import sys
 
@@ -13,25 +12,27 @@ STROBE0 = 56 * CLOCK
 PRESET = 52 * CLOCK
 RELEASE_PHASE = 20 * CLOCK
 FULL_COUNT = 1024 * CLOCK
-WINDOW_LEAD = 64
 
 
 def main(folder):
     log = os.path.join(folder, "run.log")
     setup = measure.setup_lines(log, "setup")[0]
     cases = measure.setup_lines(log, "conversion")
-    if len(cases) != 3:
-        raise measure.MeasureError(f"{len(cases)} conversions in the log, expected 3")
+    if len(cases) != 4:
+        raise measure.MeasureError(f"{len(cases)} conversions in the log, expected 4")
     vdd, period, first = setup["vdd"], setup["period"], setup["first"]
     path = os.path.join(folder, "conversions.txt")
 
     for number, case in enumerate(cases):
         start = first + number * period
-        window = math.floor(case["ideal"]) - WINDOW_LEAD
-        result = measure.reading(path, vdd, start + PRESET, start + period)
-        code = window + result["strobe"]
-        print(f"code = {code}")
-        print(f"code_err_lsb = {code - case['ideal']:.2f}")
+        first_code = measure.window_start(case["ideal"])
+        code = measure.window_code(path, vdd, start + PRESET, start + period, first_code)
+        if case["ideal"] < measure.LAST_CODE:
+            print(f"code = {code}")
+            print(f"code_err_lsb = {code - case['ideal']:.2f}")
+        else:
+            print(f"window_start = {first_code}")
+            print(f"sat_code = {code}")
 
     # A whole conversion is the first case's 56 set-up clocks and 1024 counts at its counting current
     setup_current = measure.mean_current(path, first, first + STROBE0)

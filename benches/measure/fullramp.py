@@ -9,20 +9,20 @@ import autsac_measure as measure
 
 CLOCK = 20e-9
 PRESET = 52 * CLOCK
-WINDOW_LEAD = 64
 
 
 def main(folder):
     setup = measure.setup_lines(os.path.join(folder, "run.log"), "setup")[0]
     path = os.path.join(folder, "conversions.txt")
     vdd, ideal = setup["vdd"], setup["ideal"]
-    window = measure.reading(path, vdd, setup["first"] + PRESET, setup["full"])
-    full = measure.reading(path, vdd, setup["full"] + PRESET, math.inf)
-    window_code = math.floor(ideal) - WINDOW_LEAD + window["strobe"]
+    first_code = measure.window_start(ideal)
+    window_code = measure.window_code(path, vdd, setup["first"] + PRESET, setup["full"], first_code)
+    full_code = measure.window_code(path, vdd, setup["full"] + PRESET, math.inf, 0)
+    print(f"window_start = {first_code}")
     print(f"window_code = {window_code}")
-    print(f"full_code = {full['strobe']}")
-    print(f"full_err_lsb = {full['strobe'] - ideal:.2f}")
-    print(f"code_diff = {full['strobe'] - window_code}")
+    print(f"full_code = {full_code}")
+    print(f"full_err_lsb = {full_code - ideal:.2f}")
+    print(f"code_diff = {full_code - window_code}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,9 @@ import autsac_measure as measure
 
 
 def offsets(folder):
-    """Offset in mV of each reading, and whether TSTEP fell from high to low, keyed by condition word."""
+    """Offset in mV of each reading, and whether TSTEP fell from high to low, keyed by condition word.
+
+    TSTEP is high at VREF, so high is above half of vdd at every supply."""
     found = {}
     steps = {}
     for line in measure.setup_words(os.path.join(folder, "run.log"), "reading"):
@@ -17,7 +19,7 @@ def offsets(folder):
         _, level = measure.threshold(table, float(line["vdd"]))
         found[line["condition"]] = (level - float(line["vpix"])) * 1e3
         vdd = float(line["vdd"])
-        steps[line["condition"]] = (float(line["step_before"]) > 0.9 * vdd
+        steps[line["condition"]] = (float(line["step_before"]) > 0.5 * vdd
                                     and float(line["step_after"]) < 0.1 * vdd)
     return found, steps
 
@@ -40,8 +42,7 @@ def main(bench, folder):
         print(f"vos_high_mv = {high:.3f}")
         print(f"dvos_mv = {high - low:.3f}")
     elif bench == "tempdrift":
-        at_corner, cold, hot = need(found, "corner", "-40", "105")
-        print(f"vos_corner_mv = {at_corner:.3f}")
+        cold, hot = need(found, "-40", "105")
         print(f"vos_cold_mv = {cold:.3f}")
         print(f"vos_hot_mv = {hot:.3f}")
         print(f"dvos_mv = {hot - cold:.3f}")

@@ -82,17 +82,18 @@ The project needs `signoff`, the sign-off command of this design flow, on PATH, 
 at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Two commands do everything on a fresh machine, after `python3 -m pip install -r requirements.txt`:
+Two commands do everything on a fresh machine. Both first install the Python packages of
+`requirements.txt` with pip (no cache, so an empty HOME will do) and build the control logic.
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the control logic and converts three inputs at the typical corner (ideal codes 100.3, 500.6 and 900.4), printing each code and its error in LSB |
+| `make run` | converts three inputs at the typical corner (ideal codes 100.3, 500.6 and 900.4), printing each code and its error in LSB, then one past the end of the range (1040.4), whose code must saturate at 1023 |
 | `make test` | runs the measurement tests and then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `make bench BENCH=delay CORNER=ss_hot` runs one bench at one corner while designing, and
 `make fullramp CORNER=tt` converts one input near code 1000 both in a window and over the whole ramp,
 and `make plots` draws the plots above from the last sign-off run.
-`.ci/run` installs the Python packages and runs `make test`.
+`.ci/run` installs make and rsync where they are missing and runs `make test`.
 
 ## Files
 
@@ -100,7 +101,8 @@ and `make plots` draws the plots above from the last sign-off run.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `autsac_bias`, `autsac_sampler`, `autsac_chain` with `autsac_stage`, `autsac_stagger` with `autsac_delay` and `autsac_schmitt`, `autsac_latch`, and `autsac_channel`, which wires them |
 | `rtl/` | `autsac_ctrl.sv`, the conversion control and 10-bit counter |
-| `benches/` | ngspice decks named after the figures they print, the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
+| `benches/` | ngspice decks named after the figures they print, the testbench parts that they share (`channel_tb.spice`, `reading_tb.spice`, `reading_control.spice`), the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
 | `signoff/` | the locked limits (`autsac.limits.toml`, copied by `make lock`), the configuration `autsac.toml`, and `pending` |
 | `tests/` | tests of the measurement scripts, with their synthetic inputs in `tests/cases/` |
 | `doc/` | the design review table, the design failures, the CPU time of each bench, and the plots with `plots.py`, which draws them |
+| `build/` | written by make and signoff and never committed: the compiled control logic, the stamp of the Python install and the last sign-off run |
