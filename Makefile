@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/autsac.toml
 CORNER ?= tt
 
-.PHONY: all logic requirements run test lock fullramp bench plots clean
+.PHONY: all logic requirements run test lock fullramp bench crossings plots clean
 
 all: logic
 
@@ -45,6 +45,11 @@ bench: requirements logic
 # Window against full-ramp conversion near code 1000
 fullramp: requirements logic
 	$(SIGNOFF) sim $(CONFIG) fullramp --corner $(CORNER)
+
+# Each block's short benches at the crossings of supply, temperature, process and passives, outside CI
+CROSSINGS := ss_198_cold,ss_198_hot,ff_162_cold,ff_162_hot,sf_cold,ss_lowrc_cold,ff_highrc_hot
+crossings: requirements logic
+	$(SIGNOFF) sim benches/crossings.toml chain stability sampler stagger latch --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # Plots of the last sign-off run, written to doc/
 plots: requirements
