@@ -260,3 +260,19 @@ still had the lvt NMOS halves after the stage moved to native ones. At ff, 1.62 
 phase margin of 61.1 degrees through a replica that barely conducted. With the replica following the
 stage, every corner and crossing reads 96 degrees or more. The noise bench copies the input capacitors
 in the same way and was brought up to date with them.
+
+Testbench faults met while shortening the reading benches
+---------------------------------------------------------
+
+- At a print step of 1 ns or 0.5 ns, which also caps ngspice's time step, the latch's regeneration
+  was integrated too coarsely. It decided 1 with +10 mV on the stage-3 outputs and 0 with -8.8 to
+  -18.3 mV. A testbench source now puts a breakpoint every 0.4 ns for 8 ns after each strobe, and the
+  fine passes run at 0.5 ns.
+- A pacing breakpoint fell at the same instant as a corner of a start pulse in the convert bench, and
+  ngspice stopped at 7.635 us with a time step too small. The pacing now starts 0.25 ns before each
+  strobe, and the convert bench does not use it.
+- The TZ test took a reading's test step as valid only if TSTEP started above 0.9 vdd, which a step
+  from VREF never does, so tztest failed at every corner. The high level is now taken as above half
+  of vdd.
+- The full-ramp run ended at 25.0 us, at strobe 1002, so a full-ramp code above about 1001 would have
+  read as no crossing. It now runs to 25.46 us, past the last strobe.
