@@ -1,16 +1,17 @@
-Autsac conversion at three inputs in 128-count windows, then one past the end of the range at delay code 7
+Autsac conversion at three inputs in 32-count windows, then one past the end of the range at delay code 7
 .include ../cells/autsac_channel.spice
 .include channel_tb.spice
 
 * Schedule
-* Conversions start 3.8 us apart, at 30 ns + n x 3.8 us. Each window starts at k0 = ideal code - 64,
-* clipped to 0 to 896, so the ramp never rises above VREF or falls past code 1023. The fourth input
-* lies past code 1023, so its window is clipped and its code saturates.
-.param period=3800n first=30n
+* Conversions start 1.9 us apart, at 30 ns + n x 1.9 us. Each window starts at k0 = ideal code - 16,
+* clipped to 0 to 992, so the ramp never rises above VREF or falls past code 1023, and reaches 15 codes
+* past the input; a code further off than that fails its row anyway. The fourth input lies past code
+* 1023, so its window is clipped and its code saturates.
+.param period=1900n first=30n
 .param ideal1=100.3 ideal2=500.6 ideal3=900.4 ideal4=1040.4
 .param vpix1={vref_v-ideal1*1m} vpix2={vref_v-ideal2*1m} vpix3={vref_v-ideal3*1m} vpix4={vref_v-ideal4*1m}
-.param win1={max(0, min(896, floor(ideal1)-64))} win2={max(0, min(896, floor(ideal2)-64))}
-.param win3={max(0, min(896, floor(ideal3)-64))} win4={max(0, min(896, floor(ideal4)-64))}
+.param win1={max(0, min(992, floor(ideal1)-16))} win2={max(0, min(992, floor(ideal2)-16))}
+.param win3={max(0, min(992, floor(ideal3)-16))} win4={max(0, min(992, floor(ideal4)-16))}
 .param p1={first} p2={first+period} p3={first+2*period} p4={first+3*period}
 
 * Pixel, changed while the channel is holding
@@ -19,16 +20,16 @@ vpixsrc vpix_src 0 pwl(0 {vpix1} {p2-60n} {vpix1} {p2-50n} {vpix2} {p3-60n} {vpi
 rpix vpix_src vpix 1k
 
 * Ramp windows
-* 1 mV per clock from strobe 0 to strobe 127, then held until the window ends.
+* 1 mV per clock from strobe 0 to strobe 31, then held until the window ends.
 vrampsrc ramp_src 0 pwl(0 {vref_v}
 + {p1+1050n} {vref_v} {p1+1070n} {vref_v-win1*1m} {p1+1120n} {vref_v-win1*1m}
-+ {p1+3660n} {vref_v-(win1+127)*1m} {p1+3720n} {vref_v-(win1+127)*1m} {p1+3760n} {vref_v}
++ {p1+1740n} {vref_v-(win1+31)*1m} {p1+1800n} {vref_v-(win1+31)*1m} {p1+1840n} {vref_v}
 + {p2+1050n} {vref_v} {p2+1070n} {vref_v-win2*1m} {p2+1120n} {vref_v-win2*1m}
-+ {p2+3660n} {vref_v-(win2+127)*1m} {p2+3720n} {vref_v-(win2+127)*1m} {p2+3760n} {vref_v}
++ {p2+1740n} {vref_v-(win2+31)*1m} {p2+1800n} {vref_v-(win2+31)*1m} {p2+1840n} {vref_v}
 + {p3+1050n} {vref_v} {p3+1070n} {vref_v-win3*1m} {p3+1120n} {vref_v-win3*1m}
-+ {p3+3660n} {vref_v-(win3+127)*1m} {p3+3720n} {vref_v-(win3+127)*1m} {p3+3760n} {vref_v}
++ {p3+1740n} {vref_v-(win3+31)*1m} {p3+1800n} {vref_v-(win3+31)*1m} {p3+1840n} {vref_v}
 + {p4+1050n} {vref_v} {p4+1070n} {vref_v-win4*1m} {p4+1120n} {vref_v-win4*1m}
-+ {p4+3660n} {vref_v-(win4+127)*1m} {p4+3720n} {vref_v-(win4+127)*1m})
++ {p4+1740n} {vref_v-(win4+31)*1m} {p4+1800n} {vref_v-(win4+31)*1m})
 rramp ramp_src vramp 1k
 cramp_line vramp 0 100f
 
@@ -60,7 +61,7 @@ reset
 
 save v(vdd) v(clk) v(en) v(dout) v(vramp) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
 + v(c1) v(c0) v(az) v(xdut.bpp) i(vdd)
-tran 0.2n 15190n
+tran 0.2n 7530n
 set wr_singlescale
 set wr_vecnames
 let vdd_v = v(vdd)[0]
@@ -83,7 +84,7 @@ let az = v(az)
 let bpp = v(xdut.bpp)
 let idd = -i(vdd)
 wrdata conversions.txt clk en dout ramp valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 az bpp idd
-echo "setup vdd $&vdd_v vref 1.2 period 3.8e-6 first 3e-8"
+echo "setup vdd $&vdd_v vref 1.2 period 1.9e-6 first 3e-8"
 echo "conversion ideal $ideal1"
 echo "conversion ideal $ideal2"
 echo "conversion ideal $ideal3"

@@ -1,21 +1,21 @@
-Autsac conversion near code 1000 in a 128-count window and over the whole ramp
+Autsac conversion near code 1000 in a 32-count window and over the whole ramp
 .include ../cells/autsac_channel.spice
 .include channel_tb.spice
 
 * Schedule
-* The window conversion starts at 30 ns and the full-ramp one at 3.83 us. The window starts at
-* k0 = ideal code - 64, clipped to 0 to 896, and falls to code k0 + 127. The full ramp falls from VREF
+* The window conversion starts at 30 ns and the full-ramp one at 1.93 us. The window starts at
+* k0 = ideal code - 16, clipped to 0 to 992, and falls to code k0 + 31. The full ramp falls from VREF
 * at its strobe 0 to code 1023 at strobe 1023 and holds there, and never moves before strobe 0.
-.param ideal=1000.4 window={max(0, min(896, floor(ideal)-64))}
+.param ideal=1000.4 window={max(0, min(992, floor(ideal)-16))}
 .param vpix={vref_v-ideal*1m}
-.param p1=30n p2=3830n p3=40u p4=41u
+.param p1=30n p2=1930n p3=40u p4=41u
 
 * Pixel and ramp
 vpixsrc vpix_src 0 {vpix}
 rpix vpix_src vpix 1k
 vrampsrc ramp_src 0 pwl(0 {vref_v}
 + {p1+1050n} {vref_v} {p1+1070n} {vref_v-window*1m} {p1+1120n} {vref_v-window*1m}
-+ {p1+3660n} {vref_v-(window+127)*1m} {p1+3720n} {vref_v-(window+127)*1m} {p1+3760n} {vref_v}
++ {p1+1740n} {vref_v-(window+31)*1m} {p1+1800n} {vref_v-(window+31)*1m} {p1+1840n} {vref_v}
 + {p2+1120n} {vref_v} {p2+1120n+1023*20n} {vref_v-1023m})
 rramp ramp_src vramp 1k
 cramp_line vramp 0 100f
@@ -33,7 +33,7 @@ alterparam ideal = $ideal
 reset
 save v(vdd) v(clk) v(en) v(dout) v(vramp) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
 + v(c1) v(c0) v(xdut.xchain.g2p) v(xdut.xchain.g2n) v(xdut.xchain.g3p) v(xdut.xchain.g3n)
-tran 0.2n 25460n
+tran 0.2n 23560n
 set wr_singlescale
 set wr_vecnames
 let vdd_v = v(vdd)[0]
@@ -53,13 +53,14 @@ let c2 = v(c2)
 let c1 = v(c1)
 let c0 = v(c0)
 wrdata conversions.txt clk en dout ramp valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-meas tran held_peak max v(xdut.xchain.g2p) from=4950n to=24000n
-meas tran held_peak_n max v(xdut.xchain.g2n) from=4950n to=24000n
-meas tran held3_peak max v(xdut.xchain.g3p) from=4950n to=24000n
-meas tran held3_peak_n max v(xdut.xchain.g3n) from=4950n to=24000n
+* From strobe 0 of the full ramp (p2 + 1120 ns) to about code 950, as the input is near 1000
+meas tran held_peak max v(xdut.xchain.g2p) from=3050n to=22100n
+meas tran held_peak_n max v(xdut.xchain.g2n) from=3050n to=22100n
+meas tran held3_peak max v(xdut.xchain.g3p) from=3050n to=22100n
+meas tran held3_peak_n max v(xdut.xchain.g3n) from=3050n to=22100n
 let highest = max(max(held_peak, held_peak_n), max(held3_peak, held3_peak_n))
 let held_margin_mv = (vdd_v - highest) * 1e3
 echo "held_margin_mv = $&held_margin_mv"
-echo "setup vdd $&vdd_v ideal $ideal first 3e-8 full 3.83e-6"
+echo "setup vdd $&vdd_v ideal $ideal first 3e-8 full 1.93e-6"
 .endc
 .end

@@ -86,27 +86,27 @@ def test_window_code_checks_the_logic_code(tmp_path):
 # Windows at the ends of the range
 
 def test_window_start_is_clipped():
-    assert measure.window_start(500.6) == 436
-    assert measure.window_start(100.3) == 36
-    assert measure.window_start(30.5) == 0
-    assert measure.window_start(1000.4) == 896
-    assert measure.window_start(1040.4) == 896
+    assert measure.window_start(500.6) == 484
+    assert measure.window_start(100.3) == 84
+    assert measure.window_start(10.5) == 0
+    assert measure.window_start(1000.4) == 984
+    assert measure.window_start(1040.4) == 992
 
 
 def test_window_past_the_end_saturates(tmp_path):
     path = tmp_path / "conversion.txt"
-    top = 1.2 - 0.896
-    time, columns, _ = waveforms.conversion(0.0, top=top, slope=1e-3, threshold=1.2 - 1.0404, stop=3800e-9)
+    top = 1.2 - 0.992
+    time, columns, _ = waveforms.conversion(0.0, top=top, slope=1e-3, threshold=1.2 - 1.0404, stop=1900e-9)
     waveforms.write(path, time, columns, NAMES)
-    assert measure.window_code(path, 1.8, 0, 1, 896) == 1023
+    assert measure.window_code(path, 1.8, 0, 1, 992) == 1023
 
 
 def test_decision_after_the_last_strobe_saturates(tmp_path):
     path = tmp_path / "conversion.txt"
-    top = 1.2 - 0.896
-    index = write_conversion(path, top=top, slope=1e-3, threshold=1.2 - 1.0236, stop=4000e-9)
-    assert index == 128
-    assert measure.window_code(path, 1.8, 0, 1, 896) == 1023
+    top = 1.2 - 0.992
+    index = write_conversion(path, top=top, slope=1e-3, threshold=1.2 - 1.0236, stop=2000e-9)
+    assert index == 32
+    assert measure.window_code(path, 1.8, 0, 1, 992) == 1023
 
 
 def test_window_short_of_the_end_without_crossing_fails(tmp_path):
@@ -285,18 +285,18 @@ def test_worst_delay_rejects_a_far_slip():
 
 def test_convert_known_codes(tmp_path, capsys):
     ideals = [100.3, 500.6, 900.4]
-    first, period = 30e-9, 3800e-9
+    first, period = 30e-9, 1900e-9
     parts = []
     for number, ideal in enumerate(ideals):
-        window = math.floor(ideal) - 64
+        window = math.floor(ideal) - 16
         top = 1.2 - window * 1e-3
         start = first + number * period
         time, columns, _ = waveforms.conversion(start, top=top, slope=1e-3, threshold=1.2 - ideal * 1e-3,
                                                 strobe0=1120e-9, stop=start + period)
         parts.append((time, columns))
     start = first + 3 * period
-    time, columns, _ = waveforms.conversion(start, top=1.2 - 0.896, slope=1e-3, threshold=1.2 - 1040.4e-3,
-                                            strobe0=1120e-9, stop=start + 3760e-9)
+    time, columns, _ = waveforms.conversion(start, top=1.2 - 0.992, slope=1e-3, threshold=1.2 - 1040.4e-3,
+                                            strobe0=1120e-9, stop=start + 1840e-9)
     parts.append((time, columns))
     time = np.concatenate([part[0] for part in parts])
     columns = {name: np.concatenate([part[1][name] for part in parts]) for name in NAMES}
@@ -306,7 +306,7 @@ def test_convert_known_codes(tmp_path, capsys):
     columns["bpp"] = np.where(time < release + 100e-9, 0.7, 1.2 + 0.1 * settling)
     columns["idd"] = np.full_like(time, 20e-6)
     waveforms.write(tmp_path / "conversions.txt", time, columns, NAMES + ["az", "bpp", "idd"])
-    lines = ["setup vdd 1.8 vref 1.2 period 3.8e-6 first 3e-8"] + [f"conversion ideal {ideal}" for ideal in ideals + [1040.4]]
+    lines = ["setup vdd 1.8 vref 1.2 period 1.9e-6 first 3e-8"] + [f"conversion ideal {ideal}" for ideal in ideals + [1040.4]]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     convert.main(str(tmp_path))
     out = capsys.readouterr().out
@@ -315,7 +315,7 @@ def test_convert_known_codes(tmp_path, capsys):
     assert "code = 901\ncode_err_lsb = 0.60" in out
     assert out.count("code_err_lsb") == 3
     assert "idd_ua = 22.00" in out
-    assert "window_start = 896\nsat_code = 1023" in out
+    assert "window_start = 992\nsat_code = 1023" in out
     assert "release_used_ns = 169.1" in out
 
 
@@ -323,19 +323,19 @@ def test_convert_known_codes(tmp_path, capsys):
 
 def test_fullramp_known_codes(tmp_path, capsys):
     ideal = 1000.4
-    first, full = 30e-9, 3830e-9
+    first, full = 30e-9, 1930e-9
     threshold = 1.2 - ideal * 1e-3
-    window, window_columns, _ = waveforms.conversion(first, top=1.2 - 0.896, slope=1e-3, threshold=threshold,
+    window, window_columns, _ = waveforms.conversion(first, top=1.2 - 0.984, slope=1e-3, threshold=threshold,
                                                      strobe0=1120e-9, stop=full)
     whole, whole_columns, _ = waveforms.conversion(full, top=1.2, slope=1e-3, threshold=threshold - 1e-3,
                                                    strobe0=1120e-9, stop=full + 22000e-9)
     time = np.concatenate([window, whole])
     columns = {name: np.concatenate([window_columns[name], whole_columns[name]]) for name in NAMES}
     waveforms.write(tmp_path / "conversions.txt", time, columns, NAMES)
-    (tmp_path / "run.log").write_text(f"setup vdd 1.8 ideal {ideal} first 3e-8 full 3.83e-6\n")
+    (tmp_path / "run.log").write_text(f"setup vdd 1.8 ideal {ideal} first 3e-8 full 1.93e-6\n")
     fullramp.main(str(tmp_path))
     out = capsys.readouterr().out
-    assert "window_start = 896\nwindow_code = 1001\nfull_code = 1002" in out
+    assert "window_start = 984\nwindow_code = 1001\nfull_code = 1002" in out
     assert "full_err_lsb = 1.60" in out
     assert "code_diff = 1" in out
 

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 LAST_CODE = 1023
-WINDOW_LEAD = 64
-WINDOW_COUNTS = 128
+WINDOW_LEAD = 16
+WINDOW_COUNTS = 32
 
 
 class MeasureError(Exception):

@@ -35,8 +35,10 @@ def main(folder):
             print(f"sat_code = {code}")
 
     # A whole conversion is the first case's 56 set-up clocks and 1024 counts at its counting current
+    # before the chain flips, in the 14 counts of the window that lie wholly above the input. The
+    # channel draws about 2 uA more there than after the flip, so this is the figure of code 1023.
     setup_current = measure.mean_current(path, first, first + STROBE0)
-    counting = measure.mean_current(path, first + STROBE0, first + STROBE0 + 50 * CLOCK)
+    counting = measure.mean_current(path, first + STROBE0, first + STROBE0 + 14 * CLOCK)
     whole = (setup_current * STROBE0 + counting * FULL_COUNT) / (STROBE0 + FULL_COUNT)
     print(f"idd_ua = {(whole + IBIAS) * 1e6:.2f}")
 
