@@ -127,66 +127,100 @@ same codes and moved the release time from 177.2 to 177.5 ns. Both keep the 0.2 
 delay's coarse pass runs at 1 ns, over 20 counts. The fullramp bench keeps its 0.2 ns step as well. At
 0.5 ns with pacing its codes were the same and its held margin read 151.91 mV against 152.15 mV.
 
-Convert now runs a fourth window past code 1023, which lengthens its transient from 12.48 us to
-15.19 us, and fullramp runs its full ramp to code 1023, from 25.0 us to 25.46 us.
+Convert then ran a fourth window past code 1023, which lengthened its transient from 12.48 us to
+15.19 us, and fullramp its full ramp to code 1023, from 25.0 us to 25.46 us. Both were shortened
+later with the code windows (Attempts at 30 minutes).
 
-Estimate for CI
----------------
+CI run
+------
 
-Not measured: a CI run with these decks, any corner other than tt (and ss_cold for the offset deck),
-and the benches not changed here. The estimate scales the CI run of commit c79d260 (``.ci/run`` on a
-clean clone, eight runs at once on eight cores) by the ratio of after to before above, or by the length
-of the transient where only that changed. Benches and rows added since that run are not in it.
+The CI run of commit 752c581 (``.ci/run`` on a clean clone with an empty HOME, eight runs at once on
+eight cores) took 28 min 30 s, with 215.0 CPU minutes of user time. The table gives each bench's share,
+taken as the time from the writing of each run's deck to the last line of its log, summed over its
+runs. The Python scripts that read the runs are not in it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 16 16 16
+   :widths: 16 30 14 14
 
    * - Bench
      - Runs
-     - CI c79d260
-     - Ratio
-     - Estimate
+     - CPU time
+     - Longest run
    * - offset
      - 30 samples x 5 corners
-     - 128.5 min
-     - 0.50
-     - 64 min
+     - 67.0 min
+     - 32.2 s
    * - psrr
      - 10 samples x 5 corners
-     - 83.2 min
-     - 0.51
-     - 43 min
+     - 39.5 min
+     - 51.8 s
+   * - delay
+     - 6 corners
+     - 25.3 min
+     - 259.1 s
    * - tempdrift
      - 10 samples x 3 corners
-     - 75.5 min
-     - 0.41
-     - 31 min
+     - 23.3 min
+     - 52.9 s
    * - tztest
-     - 5 corners
-     - 12.7 min
-     - 0.52
-     - 7 min
-   * - delay
-     - 5 corners
-     - 23.4 min
-     - 0.92 (time points)
-     - 22 min
-   * - convert
-     - 5 corners
-     - 14.2 min
-     - 1.22 (transient)
-     - 17 min
+     - 6 corners and 2 crossings
+     - 13.6 min
+     - 109.0 s
+   * - stagger
+     - 6 corners
+     - 12.4 min
+     - 135.2 s
    * - fullramp
      - tt and ff_hot
-     - 12.9 min
-     - 1.02 (transient)
-     - 13 min
-   * - stagger, sampler, latch, chain, stability, noise, leak, logic
-     - as before
-     - 14.4 min
-     - not measured
-     - 14 min
+     - 12.2 min
+     - 369.8 s
+   * - convert
+     - 6 corners
+     - 9.5 min
+     - 97.8 s
+   * - stagger_short
+     - 10 samples and 4 crossings
+     - 6.3 min
+     - 29.4 s
+   * - sampler, chain, latch, leak, stability, noise
+     - 6 corners each, chain also 10 samples and 4 crossings
+     - 8.0 min
+     - 32.9 s
 
-The reading benches come to about 138 CPU minutes against 287, just under half, and the whole run to
-about 211 CPU minutes against 365. The extracted chain, the model and the flow will add to this.
+The fullramp runs are the longest single runs. Their two rows stand first among the project's own
+rows, but the sign-off ran the benches of the specification's rows first: in the CI run of 752c581 the
+fullramp runs started 21 min 41 s after the start and were the last simulations to end, 6 min 10 s
+later.
+
+Attempts at 30 minutes
+----------------------
+
+The CI run of ec2e879 took 48 min 57 s, against the 30 minutes that the architecture gives CI. Three
+attempts followed, each without dropping a sample or a corner.
+
+1. The reading benches as above: time step set by accuracy with pacing after each strobe, a 20-count
+   coarse window outside tztest, one fine pass for the second condition of psrr and tempdrift, and
+   two readings in tempdrift. The CI run of 658f8ac, which also added rows and the fs_hot corner, took
+   44 min 04 s with 292.5 CPU minutes.
+2. Coarser steps elsewhere. Delay, convert and fullramp at 0.5 ns with pacing were no faster or moved
+   their readings (Measured times). Ending each offset reading with ngspice's ``stop when`` at the
+   deciding strobe saved about 2.3 s of a 31 s run. The stagger bench failed at a 0.2 ns step against
+   its 0.1 ns. None of these was kept.
+3. Code windows of 32 counts in place of 128 in convert and fullramp, the two fullramp rows
+   first among the project's own rows (which did not start their runs any sooner, see above), and
+   ngspice's KLU solver. A window now starts 16 counts before the ideal code, so a code more
+   than 15 counts high finds no crossing and fails its row, where its limit is 6. The CI run of
+   752c581 took 28 min 30 s with 215.0 CPU minutes.
+
+Solver
+------
+
+``[spice] options = "klu"`` in the sign-off configuration selects ngspice's KLU sparse solver in place
+of its default, Sparse 1.3. One offset deck (tt, mismatch sample 1) was run with both, one after the
+other on the same netlist: KLU took 30.96 s against 33.65 s and gave the same zero crossing of the
+stage-3 output, -0.1806 mV. The convert bench at tt with KLU and 32-count windows took 3 min 7 s and
+gave codes 101, 502 and 902, a supply current of 36.84 uA, a release margin of 2.26 and a saturated
+code of 1023, the figures that the CI run of 752c581 printed at tt. KLU gives wrong ``.noise``
+results, so the noise deck sets ``option sparse`` before its ``.noise`` run, and its figure, 814.63 uV
+at ss_hot, is the same in the CI runs of 658f8ac and 752c581.

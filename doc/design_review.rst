@@ -3,14 +3,16 @@ Design review
 
 The plan of the channel went through a design review before any design work, by reading and hand
 calculation. The twelve findings R1 to R12 below are those of the Autsac design review of the
-architecture, and C1 to C3 come from a second reading of the plan, made in the same way. Each row
+architecture, and C1 to C3 come from a second reading of the plan, made in the same way. R13 to R21
+come from the review of the first landing, which probed the circuit's inner nodes, ran its auto-zero
+point with mismatch and ran its short benches at crossings of the specification's ranges. Each row
 gives the failing case, its severity, the fix that is now in the circuit, logic or benches, and the
 run that covers it with the figure that run printed. A finding that a run still shows open is listed
 in ``signoff/pending``.
 
-Every figure below is from the CI run of commit c79d260 (``.ci/run`` on a clean clone, which runs
-``signoff run signoff/autsac.toml`` whole), on the schematic with estimated wire loads. The bench
-that printed it is named in each row.
+Every figure below is from the CI run of commit 752c581 (``.ci/run`` on a clean clone with an empty
+HOME, which runs ``signoff run signoff/autsac.toml`` whole), on the schematic with estimated wire
+loads, unless the row names another run. The bench that printed it is named in each row.
 
 Findings of the review
 ----------------------
@@ -29,57 +31,57 @@ Findings of the review
      - NMOS auto-zero switches with the gate at vdd never turn on in auto-zero, so the loops never
        settle.
      - high
-     - Transmission gates: a standard-threshold PMOS half (against leakage at ff_hot) and an lvt NMOS
-       half 1 um long, whose threshold with body effect is about 0.68 V. The row
-       ``az_switch_overdrive`` takes the stronger half.
-     - chain: overdrive of the stronger half 136.4 mV at tt, 114.8 mV at ss_cold (NMOS half, the PMOS
-       half is off by 318 mV), 73.8 mV at ss_hot, 664.3 mV at ff_hot and 257.3 mV at ff_cold. Settled
-       error of every loop at the end of auto-zero, after a 0.36 V step, at most 4e-9 mV at every
-       corner. stability: phase margin of the loops at least 90.9 degrees.
-     - Loops settle at every corner. The 150 mV overdrive budget is missed at tt, ss_cold and ss_hot,
-       listed.
+     - Transmission gates of a native NMOS half (nfet_03v3_nvt, 0.7 / 0.9 um), whose threshold stays
+       near 0 V with the body effect, and a standard-threshold PMOS half against leakage at the hot
+       corners (R17). The row ``az_switch_overdrive`` takes the stronger half.
+     - chain: overdrive of the stronger half 402.2 mV at ff_cold to 838.1 mV at fs_hot (554.2 mV at
+       ss_cold, where the PMOS half is 335.8 mV below threshold). Settled error of every loop at the
+       end of auto-zero at most 1.2e-9 mV. stability: phase margin at least 95.7 degrees.
+     - Met.
    * - R2
      - g1p peaks above vdd at ff_hot at code 1023, so the off switch on g1p conducts.
      - high
-     - Diode loads in moderate inversion and a short tail (l = 0.5 um) whose current falls when cold
-       and rises when hot, moving the auto-zero level the right way at both ends. The g1 nodes carry no
-       extra capacitor (alpha 0.348).
-     - chain: vdd minus the g1p peak at ff_hot, 138.7 mV at code 1023 and 103.9 mV at VPIX 0.1 V below
-       range. Tail headroom 97.4 mV at ss_cold, 231.0 mV at ss_hot, 408.4 mV at tt.
-     - g1p ceiling met. Tail headroom 2.6 mV short at ss_cold, listed.
+     - Diode loads at a fixed share of the tail current (R13, R14), and a 14 x 14 um MIM from each g1
+       node to vss that brings alpha to 0.272, so the code-1023 step on g1p is smaller.
+     - chain: vdd minus the g1p peak 113.6 mV at fs_hot with VPIX 0.1 V below range (140.8 mV at code
+       1023), 153.7 mV at ff_hot. Tail headroom 136.7 mV at ss_cold, the least of the corners.
+     - Met.
    * - R3
      - The stagger sized on the conversion tau leaves 16 to 30 % of the TZ1 step, and at code 7 the
        release phase is too short.
      - high
-     - Delays sized on the release tau (tau_rel), with Cc = 50 fF. The stagger bench measures tau_rel
-       from a step on BPP after the release and prints t_d / tau_rel for every code.
-     - stagger: t_d / tau_rel at the default code 5.05 at ss_hot to 6.24 at ff_hot, 1.03 to 1.68 at code
-       0 and 7.98 to 9.53 at code 7. convert: release margin 2.24 (ss_hot) to 3.23. tztest: tz_ratio 0 %
-       at every corner.
+     - Delays sized on the release tau (tau_rel), with Cc = 50 fF, and a delay cell that follows the
+       load's gm (R15). The stagger bench measures tau_rel from a step on BPP after the release and
+       prints t_d / tau_rel for every code.
+     - stagger: t_d / tau_rel at the default code 5.49 at ss_cold to 5.96 at fs_hot, 1.13 to 1.34 at
+       code 0 and 7.86 to 8.96 at code 7. convert: release margin 1.75 (ss_hot) to 3.04 (ff_cold).
+       tztest: tz_ratio 0 % at every corner.
      - Met.
    * - R4
      - A quarter-share diode load gives a stage gain of 4 at most, so the latch offset refers to 1.4 to
        2 mV at the input.
      - high
-     - The diode carries about 1 uA of the 2.5 uA branch in moderate inversion, the rest from PMOS
-       current sources, with the pair at w = 2 um.
-     - chain: gains 5.05, 5.05 and 6.06 at ff_hot, up to 6.50, 6.51 and 7.75 at ss_cold and ff_cold.
-     - Met, with 0.05 to spare at ff_hot.
+     - The diode carries 0.9 uA of the 2.5 uA branch in moderate inversion, the rest from PMOS current
+       sources, with the pair at w = 4 um, l = 0.35 um.
+     - chain: gains 5.23, 5.23 and 7.08 at the worst corners (ff_hot, ff_hot, ss_hot), up to 5.71, 5.72
+       and 8.13; 5.10, 5.09 and 7.16 at ff_hot with 1.62 V.
+     - Met, with 0.09 to spare at ff_hot and 1.62 V.
    * - R5
      - A ramp move during the release lands on a stage still in auto-zero and shifts the code by 8 to
        40 LSB.
      - high
-     - A preset phase of 4 cycles after the 20-cycle release phase, inside which the window bench moves
-       the ramp.
-     - fullramp: both codes 1001 at tt and at ff_hot (ideal 1000.4), a difference of 0.
-     - Met.
+     - A preset phase of 4 cycles after the 20-cycle release phase, inside which the window benches
+       move the ramp.
+     - fullramp: window code 1002 and full-ramp code 1001 at tt and at ff_hot (ideal 1000.4), a
+       difference of -1.
+     - Met, at the edge of the ±1 LSB row.
    * - R6
      - A slow offset window pins the TZ3 reading at its start and clips mismatch tails.
      - high
      - Each reading is a coarse pass at 1 mV a clock and a fine pass at 0.1 mV a clock around its
        crossing. A reading whose first strobe returns 1, or that never crosses, is an error.
      - Tests of the reading script (``tests/test_measure.py``): a known step, a pinned reading and a
-       missing crossing, the last two of which must fail. tztest: tz3_shift 18.0 to 19.9 mV.
+       missing crossing, the last two of which must fail. tztest: tz3_shift 18.0 to 22.6 mV.
      - Met.
    * - R7
      - A strobe shortly before TZ3 freezes latch kickback on stage 3.
@@ -93,9 +95,9 @@ Findings of the review
      - medium
      - The threshold is the mean of the falling and the rising crossing of a slow triangle, and the
        worst phase is bisected six times, to 0.31 ns.
-     - delay: td 29.30 ns at tt to 32.96 ns at ss_cold. The tests of the delay script use trials with
-       known waits and phases.
-     - Met against 40 ns. The 20 ns stretch row is missed.
+     - delay: td 32.84 ns at ff_cold to 37.42 ns at fs_hot. The tests of the delay script use trials
+       with known waits and phases.
+     - Met against 40 ns, with 2.6 ns to spare at fs_hot. The 20 ns stretch row is missed.
    * - R9
      - A single-tau model cannot hold 0.5 mV at code 0.
      - medium
@@ -108,8 +110,8 @@ Findings of the review
        passes falsely.
      - medium
      - With TSEL = 01, TSTEP is driven from the stage-1 switch gate.
-     - stagger: switch off to TSTEP edge 0.41 ns (ff_cold) to 0.89 ns (ss_hot), 0.011 to 0.020 of TZ1 to
-       TZ2.
+     - stagger: switch off to TSTEP edge 0.31 ns (ff_cold) to 0.81 ns (ss_hot), 0.009 to 0.018 of TZ1
+       to TZ2.
      - Met.
    * - R11
      - A planted fault on the offset row costs about 50 CPU minutes, and a TSEL or DCODE change during a
@@ -117,15 +119,94 @@ Findings of the review
      - low
      - Faults are to aim at short benches. TSEL and DCODE change only while AZ is high, which the
        tester procedure is to state.
-     - CI time as printed by ``.ci/run`` (see the CPU time of each bench).
+     - CI time 28 min 30 s (see the CPU time of the benches).
      - Open: no planted fault and no tester procedure yet, listed.
    * - R12
      - The reviewers' Ct is below the kit's minimum, and the smallest legal Ct overshoots tz3_shift at
        1.98 V with Cpix = 200 fF.
      - high
-     - Cpix = Cramp = 250 fF with the minimum 1 x 1 um Ct.
-     - tztest: tz3_shift 19.9 mV at ss_cold and ss_hot (1.62 V), 19.2 mV at tt, 18.0 mV at ff_hot and
-       ff_cold (1.98 V).
+     - Cpix = Cramp = 250 fF, and a 1.3 x 1.3 um Ct stepped from VREF (R16).
+     - tztest: tz3_shift 22.6 mV at ss_cold and ss_hot, 20.3 mV at tt and fs_hot, 18.0 mV at ff_hot
+       and ff_cold.
+     - Met.
+   * - R13
+     - The diode-load current is a small difference of two unmatched currents: at ss_cold, 30 samples
+       of the first cut gave 0.31 to 0.96 uA (sigma 25 %) and 16 tail headrooms under 100 mV.
+     - high
+     - Every current of a stage is a copy of the one bias reference by width alone: NMOS copies 2 um
+       long like the NMOS reference, PMOS copies 4 um long like the PMOS reference. The diode current
+       is half the tail less the source, 2.5 - 1.6 = 0.9 uA, from two large mirrors.
+     - chain, 10 mismatch samples at ss_cold: diode-current sigma over mean 0.047, tail headroom
+       123.9 mV or more in every sample and every stage (rows ``diode_current_spread`` and
+       ``tail_headroom_samples``).
+     - Met.
+   * - R14
+     - A fixed diode current leaves no window for the auto-zero level between the tail headroom at
+       ss_cold and the g1p ceiling at ff_hot.
+     - high
+     - A 1.5 um lvt diode in moderate inversion, whose VSG moves least from cold to hot, and alpha
+       lowered to 0.272 by the matched MIM to vss (R2); the tail near weak inversion at w = 40 um.
+     - chain: tail headroom 136.7 mV at ss_cold and g1p margin 113.6 mV at fs_hot, 153.7 mV at ff_hot;
+       at the crossings (Corners and crossings, Results, ``make crossings`` on 24a1003) at least
+       136.7 mV and 150.6 mV.
+     - Met at every corner and crossing.
+   * - R15
+     - The stagger does not track the stage's settling: 5.05 tau_rel at ss_hot and 3.52 at ff, 1.62 V,
+       -40 C.
+     - high
+     - The delay cell ramps from a replica load's level, discharged by a copy of the diode current,
+       and trips at the load's VSG step to four times that current, so its delay goes as 1 / gm. The
+       Schmitt trigger is starved by the same copy.
+     - stagger: default code 5.49 to 5.96 tau_rel over the six corners, within 4.6 % of their mean of
+       5.76. stagger_short: 5.48 or more in each of 10 samples at ss_hot, 5.78 at ff_hot with 1.62 V and
+       5.87 at ss_hot with 1.98 V.
+     - Met. The delay cells draw 4.0 to 5.0 uA (stagger bench), over the architecture's 2 uA share of
+       the supply current; the channel's total, 36.84 uA at tt, meets its 60 uA row.
+   * - R16
+     - The test step follows vdd: 14.8 mV at ff, 1.62 V and 24.3 mV at ss, 1.98 V.
+     - medium
+     - TSTEP swings between vss and VREF, and Ct is 1.3 x 1.3 um (4.2 fF).
+     - tztest: 18.0 to 22.6 mV at the corners, 18.0 mV at ff_hot with 1.62 V and 22.6 mV at ss_cold
+       with 1.98 V (rows ``tz3_shift_ff_low_supply`` and ``tz3_shift_ss_high_supply``).
+     - Met.
+   * - R17
+     - Both auto-zero switch halves off at ff, 1.62 V, -40 C, where the auto-zero level is 0.996 V.
+     - high
+     - The native NMOS half of R1, on at every corner.
+     - chain: overdrive of the stronger half 441.1 mV at ff_cold and 356.0 mV at ff_hot with 1.62 V,
+       515.4 mV and 469.8 mV at ss_cold and ss_hot with 1.98 V (rows ``az_switch_overdrive_ff_low_supply``
+       and ``az_switch_overdrive_ss_high_supply``).
+     - Met.
+   * - R18
+     - Stage gain 4.87 and g1p margin 84.9 mV at fs, 105 C.
+     - medium
+     - The stage of R4 and R14, with fs_hot (fs, 1.98 V, 105 C) a corner of the sign-off.
+     - chain at fs_hot: gains 5.43, 5.42 and 7.26, g1p margin 113.6 mV; at ff_hot with 1.62 V: gains
+       5.10, 5.09 and 7.16, g1p margin 150.7 mV.
+     - Met.
+   * - R19
+     - The leak bench holds the input at vdd - 0.55 V and reads at ngspice's gmin floor.
+     - medium
+     - The held input runs from vdd - 0.30 V to vdd - 0.10 V, past the 155 to 160 mV that the full ramp
+       holds it below vdd, around the real stage, with gmin lowered in that deck.
+     - leak: -1.65 pA at fs_hot, the largest of all corners; fullramp: held input 155.1 mV below vdd at
+       ff_hot.
+     - Met.
+   * - R20
+     - CI needs about a factor of two: 365 CPU minutes, 287 of them in the reading benches.
+     - medium
+     - Time step set by accuracy with pacing after each strobe, a 20-count coarse window outside
+       tztest, one fine pass for the second condition, 32-count code windows and the KLU solver (see
+       the CPU time of the benches).
+     - CI: 28 min 30 s on eight cores, 215 CPU minutes, with every sample and corner of before.
+     - Met.
+   * - R21
+     - Windows at the ends of the range start above VREF or run past code 1023.
+     - low
+     - Windows clipped to codes 0 to 992 so that they stay on the ramp, code-row inputs at 100.3, 500.6
+       and 900.4, and a fourth input past code 1023 in a clipped window.
+     - convert: the fourth input reads 1023 with no crossing at every corner (row ``saturation``).
+       logic: the counter saturates at 1023.
      - Met.
 
 Second reading of the plan
@@ -151,27 +232,26 @@ and logic). C2 follows from the capacitor network, so it was fixed there without
      - Anti-parallel lvt PMOS diodes clamp each stage's outputs, and the PMOS halves of the auto-zero
        switches are standard threshold. Rows ``held_margin``, ``held_leak`` and ``fullramp_agreement``
        at ff_hot.
-     - fullramp: held margin 184.4 mV at tt and 210.9 mV at ff_hot over the whole ramp, codes equal.
-       leak: -0.94 pA into the held input at ff_hot, the largest of all corners.
+     - fullramp: held margin 159.6 mV at tt and 155.1 mV at ff_hot over the whole ramp. leak: -1.65 pA
+       into the held input at fs_hot, the largest of all corners.
      - Fixed.
    * - C2
      - Cpix against Cramp is a gain error of 0.35 % at one sigma, so about one channel in nine misses
        6 LSB near code 1000, while the code row has no mismatch samples.
      - S2 connects BPP to VRAMP, which rests at VREF until the count phase, and Cramp's bottom plate
-       sits on
-       VREF. One capacitor carries both the pixel and the ramp, so their ratio has no mismatch.
-     - convert: code error 0.6 to 1.4 LSB at three inputs at every corner. A mismatch run of the code
-       row is not made yet.
+       sits on VREF. One capacitor carries both the pixel and the ramp, so their ratio has no mismatch.
+     - convert: code error 0.6 to 1.7 LSB at three inputs at every corner. A mismatch run of the code
+       row is not made.
      - Fixed.
    * - C3
      - ``dout`` keeps the previous conversion's 1, and the first strobe after ``en`` rises is not
        defined, so a second conversion can store code 0 or be one count off.
      - ``en`` changes only on the falling clock edge, strobe 0 is the first rising edge with ``en``
        high and coincides with the ramp start, and ``en`` low clears ``dout``. The convert bench runs
-       its three conversions back to back.
+       its conversions back to back.
      - latch: ``dout`` at most 0.17 mV after ``en`` falls and at the first strobe of the next enable
        with a negative input, and an enable that rises while the clock is high waits for the next rising
-       edge. logic: the bench checks that ``en`` moves only while the clock is low. convert: three
+       edge. logic: the bench checks that ``en`` moves only while the clock is low. convert: four
        back-to-back conversions.
      - Fixed.
 

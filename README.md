@@ -29,42 +29,52 @@ mismatch to Cramp (whose bottom plate sits on VREF) adds no gain error.
 
 The value is the worst over the corners of each row. The first twelve rows are the specification's,
 the next four its rows not built yet and its stretch rows, and the rest are the project's own rows for
-the budgets of the architecture. "CI, c79d260" is the CI run of that commit (`.ci/run` on a clean
-clone, 2026-12-25, last line `SIGNOFF OPEN`), and the design review table gives the
-figures of each bench from the same run. The CI run of ec2e879, which changed only documents,
-plots and the Python requirements, printed the same table.
+the budgets of the architecture. "CI, 752c581" is the CI run of that commit (`.ci/run` on a clean
+clone with an empty HOME, 2026-12-25, last line `SIGNOFF OPEN`, 28 min 30 s on eight cores), and
+the design review table gives the figures of each bench from the same run. The corners are the
+specification's five and fs_hot (fs, 1.98 V, 105 C), a corner of the project's own; "at 1.62 V" or
+"at 1.98 V" marks a row run at a crossing of supply against process.
 
 | Figure | Limit | Value | Corner | Schematic | Run |
 |---|---|---|---|---|---|
-| Residual offset, \|mean\| + 3 sigma (offset) | within ±3 mV | 0.77 mV | ff_hot, 30 samples | autsac_channel | CI, c79d260 |
-| Offset change over 1.62 to 1.98 V (psrr) | within ±0.5 mV | -0.2 mV | ff_hot sample 5 | autsac_channel | CI, c79d260 |
-| Offset change over -40 to 105 C (tempdrift) | within ±1 mV | -0.3 mV | ff_hot sample 8 | autsac_channel | CI, c79d260 |
-| TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0 % | every corner | autsac_channel | CI, c79d260 |
-| TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 19.9 mV | ff_hot, ss_cold | autsac_channel | CI, c79d260 |
-| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 32.96 ns | ss_cold | autsac_channel | CI, c79d260 |
-| Code error at three inputs (code) | within ±6 LSB | 1.4 LSB | every corner | autsac_channel | CI, c79d260 |
-| Code error at typical (code_tt) | within ±6 LSB | 1.4 LSB | tt | autsac_channel | CI, c79d260 |
-| Supply current (supply) | at most 60 uA | 29.55 uA | tt | autsac_channel | CI, c79d260 |
-| Auto-zero loop phase margin (stability) | at least 60 deg | 90.9 deg | ss_cold | autsac_stage | CI, c79d260 |
-| Control-logic bench failures (logic_bench) | 0 | 0 | RTL | autsac_ctrl | CI, c79d260 |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | autsac_ctrl | CI, c79d260 |
+| Residual offset, \|mean\| + 3 sigma (offset) | within ±3 mV | -0.67 mV | ss_hot, 30 samples | autsac_channel | CI, 752c581 |
+| Offset change over 1.62 to 1.98 V (psrr) | within ±0.5 mV | -0.1 mV | tt sample 1 | autsac_channel | CI, 752c581 |
+| Offset change over -40 to 105 C (tempdrift) | within ±1 mV | 0.2 mV | ff_hot sample 4 | autsac_channel | CI, 752c581 |
+| TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0 % | every corner | autsac_channel | CI, 752c581 |
+| TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 22.6 mV | ff_hot, ss_cold | autsac_channel | CI, 752c581 |
+| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 37.42 ns | fs_hot | autsac_channel | CI, 752c581 |
+| Code error at three inputs (code) | within ±6 LSB | 1.7 LSB | ss_hot | autsac_channel | CI, 752c581 |
+| Code error at typical (code_tt) | within ±6 LSB | 1.6 LSB | tt | autsac_channel | CI, 752c581 |
+| Supply current (supply) | at most 60 uA | 36.84 uA | tt | autsac_channel | CI, 752c581 |
+| Auto-zero loop phase margin (stability) | at least 60 deg | 95.7 deg | tt | autsac_stage | CI, 752c581 |
+| Control-logic bench failures (logic_bench) | 0 | 0 | RTL | autsac_ctrl | CI, 752c581 |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | autsac_ctrl | CI, 752c581 |
 | Model minus transistors (model) | within ±0.5 mV | not built |  |  |  |
 | Setup, hold, routing of the logic (flow rows) | no negative slack, no violation | not built |  |  |  |
-| Input noise, stretch (noise) | at most 400 uV | 884 uV, missed | ff_hot | autsac_stage | CI, c79d260 |
-| Decision delay, stretch (delay_fast) | at most 20 ns | 32.96 ns, missed | ss_cold | autsac_channel | CI, c79d260 |
-| Release margin (release_margin) | at least 1.2 | 2.24 | ss_hot | autsac_channel | CI, c79d260 |
-| Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.46 ns | ss_cold | autsac_latch | CI, c79d260 |
-| Stage gains (stage_gain1 to 3) | at least 5 | 5.05, 5.05, 6.06 | ff_hot | autsac_chain | CI, c79d260 |
-| vdd minus g1p peak (g1p_margin) | at least 100 mV | 103.9 mV | ff_hot | autsac_chain | CI, c79d260 |
-| Tail headroom (tail_headroom) | at least 100 mV | 97.4 mV, missed | ss_cold | autsac_chain | CI, c79d260 |
-| Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 73.8 mV, missed | ss_hot | autsac_chain | CI, c79d260 |
-| Default delay over release tau (stagger_default) | at least 5 | 5.05 | ss_hot | autsac_stagger | CI, c79d260 |
-| Switch off to TSTEP edge (tstep_after_switch) | positive | 0.41 ns | ff_cold | autsac_stagger | CI, c79d260 |
-| That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.020 | ss_hot | autsac_stagger | CI, c79d260 |
-| Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | autsac_sampler | CI, c79d260 |
-| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | 0 | tt, ff_hot | autsac_channel | CI, c79d260 |
-| Held input below vdd, full ramp (held_margin) | at least 100 mV | 184.4 mV | tt | autsac_channel | CI, c79d260 |
-| Leakage into a held input (held_leak) | within ±5 pA | -0.94 pA | ff_hot | autsac_stage switches | CI, c79d260 |
+| Input noise, stretch (noise) | at most 400 uV | 814.6 uV, missed | ss_hot | autsac_stage | CI, 752c581 |
+| Decision delay, stretch (delay_fast) | at most 20 ns | 37.42 ns, missed | fs_hot | autsac_channel | CI, 752c581 |
+| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | -1 | tt, ff_hot | autsac_channel | CI, 752c581 |
+| Held input below vdd, full ramp (held_margin) | at least 100 mV | 155.1 mV | ff_hot | autsac_channel | CI, 752c581 |
+| Release margin (release_margin) | at least 1.2 | 1.75 | ss_hot | autsac_channel | CI, 752c581 |
+| Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.46 ns | ss_cold | autsac_latch | CI, 752c581 |
+| Stage gains (stage_gain1 to 3) | at least 5 | 5.23, 5.23, 7.08 | ff_hot, ff_hot, ss_hot | autsac_chain | CI, 752c581 |
+| Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply) | at least 5 | 5.10, 5.09, 7.16 | ff_hot at 1.62 V | autsac_chain | CI, 752c581 |
+| vdd minus g1p peak (g1p_margin) | at least 100 mV | 113.6 mV | fs_hot | autsac_chain | CI, 752c581 |
+| vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply) | at least 100 mV | 150.7 mV | ff_hot at 1.62 V | autsac_chain | CI, 752c581 |
+| Tail headroom (tail_headroom) | at least 100 mV | 136.7 mV | ss_cold | autsac_chain | CI, 752c581 |
+| Tail headroom, 10 mismatch samples (tail_headroom_samples) | at least 100 mV | 123.9 mV | ss_cold sample 10 | autsac_chain | CI, 752c581 |
+| Diode-load current sigma over mean, 10 samples (diode_current_spread) | at most 0.1 | 0.047 | ss_cold | autsac_chain | CI, 752c581 |
+| Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 402.2 mV | ff_cold | autsac_chain | CI, 752c581 |
+| The same at 1.62 V and at 1.98 V (az_switch_overdrive_ff_low_supply, _ss_high_supply) | at least 150 mV | 356.0 mV, 469.8 mV | ff_hot at 1.62 V, ss_hot at 1.98 V | autsac_chain | CI, 752c581 |
+| Default delay over release tau (stagger_default) | at least 5 | 5.49 | ss_cold | autsac_stagger | CI, 752c581 |
+| The same, 10 mismatch samples (stagger_default_samples) | at least 5 | 5.48 | ss_hot sample 2 | autsac_stagger | CI, 752c581 |
+| The same at 1.62 V and at 1.98 V (stagger_default_ff_low_supply, _ss_high_supply) | at least 5 | 5.78, 5.87 | ff_hot at 1.62 V, ss_hot at 1.98 V | autsac_stagger | CI, 752c581 |
+| TZ3 shift at 1.62 V and at 1.98 V (tz3_shift_ff_low_supply, _ss_high_supply) | 15 to 25 mV | 18.0 mV, 22.6 mV | ff_hot at 1.62 V, ss_cold at 1.98 V | autsac_channel | CI, 752c581 |
+| Switch off to TSTEP edge (tstep_after_switch) | positive | 0.31 ns | ff_cold | autsac_stagger | CI, 752c581 |
+| That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.018 | ss_cold | autsac_stagger | CI, 752c581 |
+| Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | autsac_sampler | CI, 752c581 |
+| Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | autsac_stage switches | CI, 752c581 |
+| Code past the end of the ramp (saturation) | 1023 | 1023 | every corner | autsac_channel | CI, 752c581 |
 
 ![Residual offset of each mismatch sample](doc/offset.png)
 ![Release delay over the release time constant](doc/stagger.png)
@@ -73,7 +83,8 @@ The plots are drawn from the same run by `make plots` (`doc/plots.py`).
 
 Every figure is from the schematic (transistors with estimated wire loads), none yet from an extracted
 layout or the model. Open rows and parts not built yet are listed in `signoff/pending`, which CI
-prints.
+prints. The crossings of the specification's ranges that no row runs are in Corners and crossings (Results), from
+`make crossings`.
 
 ## Getting started
 
@@ -87,7 +98,7 @@ Two commands do everything on a fresh machine. Both first install the Python pac
 
 | Command | What it does |
 |---|---|
-| `make run` | converts three inputs at the typical corner (ideal codes 100.3, 500.6 and 900.4), printing each code and its error in LSB, then one past the end of the range (1040.4), whose code must saturate at 1023 |
+| `make run` | converts three inputs at the typical corner (ideal codes 100.3, 500.6 and 900.4), each in a window of 32 counts around it, printing each code and its error in LSB, then one past the end of the range (1040.4), whose code must saturate at 1023 |
 | `make test` | runs the measurement tests and then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `make bench BENCH=delay CORNER=ss_hot` runs one bench at one corner while designing, and
