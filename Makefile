@@ -5,11 +5,26 @@ PYTHON ?= python3
 CONFIG := signoff/autsac.toml
 CORNER ?= tt
 
-.PHONY: all logic requirements run test lock fullramp bench crossings plots clean
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: logic
+.PHONY: all logic layout requirements run test lock fullramp bench crossings drawn plots layout-plot clean
+
+all: logic layout
 
 logic: build/logic/autsac_ctrl_cosim.vvp
+
+# The gain chain's layout, drawn by Magic from layout/autsac_chain.tcl with the kit's device generators
+layout: build/layout/autsac_chain.gds
+
+build/layout/autsac_chain.gds: layout/autsac_chain.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/autsac_chain.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep "Magic DRC errors" build/layout/magic.log
+	test -s $@
 
 # Python packages of the measurement scripts and plots
 # No pip cache is kept, so an empty or unwritable HOME is no hindrance.
@@ -25,11 +40,11 @@ build/logic/autsac_ctrl_cosim.vvp: rtl/autsac_ctrl.sv benches/logic/autsac_ctrl_
 	iverilog -g2012 -o $@ $^
 
 # Four conversions at the typical corner, printing each code and its error
-run: requirements logic
+run: requirements logic layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 # Measurement tests, then every sign-off configuration whole
-test: requirements logic
+test: requirements logic layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -39,21 +54,31 @@ test: requirements logic
 	@cat signoff/pending
 
 # One bench at one corner, for example make bench BENCH=delay CORNER=ss_hot
-bench: requirements logic
+bench: requirements logic layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Window against full-ramp conversion near code 1000
-fullramp: requirements logic
+fullramp: requirements logic layout
 	$(SIGNOFF) sim $(CONFIG) fullramp --corner $(CORNER)
 
 # Each block's short benches at the crossings of supply, temperature, process and passives, outside CI
 CROSSINGS := ss_198_cold,ss_198_hot,ff_162_cold,ff_162_hot,sf_cold,ss_lowrc_cold,ff_highrc_hot
 crossings: requirements logic
-	$(SIGNOFF) sim benches/crossings.toml chain stability sampler stagger latch --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml chain stage_bias stability sampler stagger latch --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# The channel's benches on the drawn chain's extraction, outside CI, for example
+# make drawn DRAWN="delay tztest" CORNER=tt
+DRAWN ?= chain tztest delay convert stagger
+drawn: requirements logic layout
+	$(SIGNOFF) sim benches/drawn.toml $(DRAWN) --corner $(CORNER) --out build/drawn
 
 # Plots of the last sign-off run, written to doc/
 plots: requirements
 	$(PYTHON) doc/plots.py build/signoff/autsac/spec
+
+# The layout's picture for the documents, with KLayout's Python module
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_png.py build/layout/autsac_chain.gds doc/layout.png
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

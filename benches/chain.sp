@@ -1,4 +1,4 @@
-autsac chain: gains, auto-zero levels, release and conversion time constants, swing limits
+autsac chain: gains, auto-zero level, release and conversion time constants, swing limits
 .include ../cells/autsac_bias.spice
 .include ../cells/autsac_chain.spice
 
@@ -39,33 +39,11 @@ cwoutn outn vss 2f
 
 .control
 * auto-zero operating point
+* The bias figures of single transistors (tail headroom, diode current, switch overdrive) come from
+* the stage bias bench, since the extracted chain's devices are renumbered.
 op
 let vaz = v(xdut.g1p)
-let headroom1 = 1000*(v(xdut.xst1.tail) - @m.xdut.xst1.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
-let headroom2 = 1000*(v(xdut.xst2.tail) - @m.xdut.xst2.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
-let headroom3 = 1000*(v(xdut.xst3.tail) - @m.xdut.xst3.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
-let idiode = 1e6*@m.xdut.xst1.xmdiop.msky130_fd_pr__pfet_01v8_lvt[id]
-let swodp = 1000*(vaz - abs(@m.xdut.xst1.xmswpp.msky130_fd_pr__pfet_01v8[vth]))
-let swodn = 1000*(v(vdd) - vaz - @m.xdut.xst1.xmswnp.msky130_fd_pr__nfet_03v3_nvt[vth])
-
-* The switch is a transmission gate, so its overdrive is that of the half that carries the loop.
-let swod = swodp
-if swodn > swod
-  let swod = swodn
-end
-
-* stage current from the three tails
-let istage = 1e6*(@m.xdut.xst1.xmtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xst2.xmtail.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xst3.xmtail.msky130_fd_pr__nfet_01v8[id])
 set vaz_s = "$&vaz"
-set headroom1_s = "$&headroom1"
-set headroom2_s = "$&headroom2"
-set headroom3_s = "$&headroom3"
-set idiode_s = "$&idiode"
-set swod_s = "$&swod"
-set swodp_s = "$&swodp"
-set swodn_s = "$&swodn"
-set istage_s = "$&istage"
 let supply = v(vdd)
 set supply_s = "$&supply"
 
@@ -169,16 +147,9 @@ echo "gain3 = $&gain3"
 echo "offset_split = $&split"
 echo "alpha = $&alpha"
 echo "vaz_v = $vaz_s"
-echo "tail_headroom_mv = $headroom1_s"
-echo "tail_headroom_mv = $headroom2_s"
-echo "tail_headroom_mv = $headroom3_s"
-echo "diode_current_ua = $idiode_s"
 echo "g1p_peak_margin_mv = $&peak_margin"
 echo "g1p_peak_margin_mv = $&peak_margin_low"
 echo "held_margin_mv = $&held_margin"
-echo "switch_overdrive_mv = $swod_s"
-echo "pmos_overdrive_mv = $swodp_s"
-echo "nmos_overdrive_mv = $swodn_s"
 echo "az_error_mv = $&az1"
 echo "az_error_mv = $&az2"
 echo "az_error_mv = $&az3"
@@ -186,6 +157,5 @@ echo "tau_rel_ns = $&taurel1"
 echo "tau_rel_ns = $&taurel2"
 echo "tau_rel_ns = $&taurel3"
 echo "tau_conv_ns = $&tauconv"
-echo "stage_current_ua = $istage_s"
 .endc
 .end

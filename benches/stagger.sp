@@ -56,14 +56,21 @@ ctz tz3 0 5f
 cloadp outp 0 10f
 cloadn outn 0 10f
 
+* Replicas of the stage-1 switch halves for their thresholds: the extracted chain's devices are
+* renumbered. Each sits at the auto-zero level of g1p through a copy that draws no current from it,
+* with its gate on and its body where the stage's is, so its threshold has the same body effect.
+brvaz rvaz 0 v=v(xchain.g1p)
+XRSWP rvaz 0 rvaz vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XRSWN rvaz vdd rvaz 0 sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.9 as=0.203 ad=0.203 ps=1.98 pd=1.98
+
 .control
 * switch-off levels of stage 1 at the auto-zero point
-* The model names below must follow the stage's switch devices (standard PMOS, native NMOS).
+* The replicas' models and sizes must follow the stage's switch devices (standard PMOS, native NMOS).
 * The test step swings from vss to vref, so its edges are read against vref.
 op
 let vaz = v(xchain.g1p)
-let offp = vaz - abs(@m.xchain.xst1.xmswpp.msky130_fd_pr__pfet_01v8[vth])
-let offn = vaz + @m.xchain.xst1.xmswnp.msky130_fd_pr__nfet_03v3_nvt[vth]
+let offp = vaz - abs(@m.xrswp.msky130_fd_pr__pfet_01v8[vth])
+let offn = vaz + @m.xrswn.msky130_fd_pr__nfet_03v3_nvt[vth]
 let high = 0.9*v(vref)
 let tmid = 0.5*v(vref)
 set offp_s = "$&offp"

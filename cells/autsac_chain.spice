@@ -33,11 +33,7 @@ XCC2N g3n o2n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 XST3 g3p g3n outp outn azb3 nbias pbias vdd vss autsac_stage
 
 * wiring
-* These stand for the routing of the input and coupling nets.
-CWG1P g1p vss 2f
-CWG1N g1n vss 2f
-CWG2P g2p vss 1f
-CWG2N g2n vss 1f
-CWG3P g3p vss 1f
-CWG3N g3n vss 1f
+* The chain is drawn (layout/autsac_chain.tcl), so it carries no ideal wire capacitors, which its
+* layout could not match. Its extraction has about 13 fF on each later stage input and 23 to 33 fF
+* on each stage output; the channel's benches do not yet simulate it (signoff/pending, chain_layout).
 .ends autsac_chain
