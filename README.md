@@ -89,31 +89,36 @@ prints. The crossings of the specification's ranges that no row runs are in Corn
 ## Getting started
 
 The project needs `signoff`, the sign-off command of this design flow, on PATH, together with ngspice
-(45, with d_cosim), Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff` runs the benches
+(45, with d_cosim), Icarus Verilog, Magic and the SKY130 kit under `$PDK_ROOT`. `signoff` runs the benches
 at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands do everything on a fresh machine. Both first install the Python packages of
-`requirements.txt` with pip (no cache, so an empty HOME will do) and build the control logic.
+`requirements.txt` with pip (no cache, so an empty HOME will do), build the control logic and draw
+the gain chain's layout with Magic (`make layout`, into `build/layout/`).
 
 | Command | What it does |
 |---|---|
 | `make run` | converts three inputs at the typical corner (ideal codes 100.3, 500.6 and 900.4), each in a window of 32 counts around it, printing each code and its error in LSB, then one past the end of the range (1040.4), whose code must saturate at 1023 |
-| `make test` | runs the measurement tests and then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | runs the measurement tests and then `signoff run` whole on each configuration in `signoff/` (`autsac.toml` for the channel, `chain.toml` for the drawn chain), and prints `signoff/pending` |
 
 `make bench BENCH=delay CORNER=ss_hot` runs one bench at one corner while designing, and
 `make fullramp CORNER=tt` converts one input near code 1000 both in a window and over the whole ramp,
-and `make plots` draws the plots above from the last sign-off run.
-`.ci/run` installs make and rsync where they are missing and runs `make test`.
+`make drawn DRAWN="delay tztest" CORNER=tt` runs the channel's benches on the drawn chain's
+extraction (`benches/drawn.toml`), and `make plots` draws the plots above from the last sign-off run
+and `make layout-plot` the layout's picture, with KLayout's Python module (`$PYTHON_EXE`).
+`.ci/run` installs make and rsync where they are missing, checks that the other tools are there, and
+runs `make test`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
+| `layout/` | `autsac_chain.tcl`, the Magic script that draws the gain chain from the kit's device generators and wires it by hand-placed paths |
 | `cells/` | one hand-written SPICE subcircuit a block: `autsac_bias`, `autsac_sampler`, `autsac_chain` with `autsac_stage`, `autsac_stagger` with `autsac_delay` and `autsac_schmitt`, `autsac_latch`, and `autsac_channel`, which wires them |
 | `rtl/` | `autsac_ctrl.sv`, the conversion control and 10-bit counter |
 | `benches/` | ngspice decks named after the figures they print, the testbench parts that they share (`channel_tb.spice`, `reading_tb.spice`, `reading_control.spice`), the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
-| `signoff/` | the locked limits (`autsac.limits.toml`, copied by `make lock`), the configuration `autsac.toml`, and `pending` |
-| `tests/` | tests of the measurement scripts, with their synthetic inputs in `tests/cases/` |
-| `doc/` | the design review table, the design failures, the CPU time of each bench, and the plots with `plots.py`, which draws them |
-| `build/` | written by make and signoff and never committed: the compiled control logic, the stamp of the Python install and the last sign-off run |
+| `signoff/` | the locked limits (`autsac.limits.toml`, copied by `make lock`), the configurations `autsac.toml` and `chain.toml`, and `pending` |
+| `tests/` | tests of the measurement scripts, with their synthetic inputs in `tests/cases/`, and the planted faults in `tests/faults/`, each a patch whose first lines say that it is a deliberate test bug |
+| `doc/` | the design review table, the design failures, the CPU time of each bench, the corners and crossings, and the plots with `plots.py` and `layout_png.py`, which draw them |
+| `build/` | written by make and signoff and never committed: the compiled control logic, the layout and its extraction, the stamp of the Python install and the last sign-off run |
