@@ -224,3 +224,44 @@ gave codes 101, 502 and 902, a supply current of 36.84 uA, a release margin of 2
 code of 1023, the figures that the CI run of 752c581 printed at tt. KLU gives wrong ``.noise``
 results, so the noise deck sets ``option sparse`` before its ``.noise`` run, and its figure, 814.63 uV
 at ss_hot, is the same in the CI runs of 658f8ac and 752c581.
+
+The drawn chain
+---------------
+
+The chain configuration (``signoff/chain.toml``) adds Magic's and KLayout's design-rule checks, the
+layout match and the chain bench at five corners on the extraction; the layout itself takes about
+8 s to draw (``make layout``).
+
+The channel's benches on the chain's extraction (``make drawn``) took about twice their CI time on the
+schematic. Eight of them ran at once on the files of commit 8a20206, so each time is the wall time of
+one run sharing the eight cores, like a CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Run at tt
+     - On the extraction
+     - In the CI run of 752c581
+   * - offset, one sample
+     - 62.5 to 67.3 s
+     - 27 to 32 s
+   * - delay
+     - 473.1 s
+     - 250 s
+   * - tztest at 1.8 V
+     - 189.3 s
+     - 100 s
+   * - stagger
+     - 212.8 s
+     - 135 s
+   * - convert
+     - 180.7 s
+     - 98 s
+   * - chain
+     - 24.9 s
+     - 9 s
+
+So the extracted chain would take CI to about an hour as the benches stand. When the re-sized chain's
+extraction joins the channel's configuration, the benches must be shortened again, never their
+samples or corners.

@@ -278,3 +278,54 @@ design failures.
      - Low-threshold cross-coupled pair and preamplifier loads. Row ``latch_decision``.
      - latch: strobe to ``dout`` 1.39 ns (ff_cold) to 4.46 ns (ss_cold) with 1 mV at the latch.
      - Fixed.
+
+Layout of the gain chain
+------------------------
+
+The gain chain is drawn by ``layout/autsac_chain.tcl`` (``make layout``), from the kit's device
+generators in Magic, with every wire placed by the script. The table gives what the plan asks of its
+matching and how it is drawn. The chain configuration (``signoff/chain.toml``) checks the layout
+against the kit's rules and against the schematic, and reads the stage gains on its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Asked
+     - Drawn
+     - Status
+   * - Input pair interdigitated or common-centroid, with dummies
+     - Each input device is two units of w = 2 um, placed A B B A on the stage's axis with a shorted
+       dummy of the same size at each end; each unit's drain leaves 1.05 um from its centre, away from
+       its gate's wire.
+     - Drawn.
+   * - The two halves mirrored about one axis
+     - Each stage is mirrored about its own axis, its P side to the left: switches, tails, loads,
+       sources and clamps stand at equal distances on both sides. The three stages are stacked on one
+       axis. The switch-gate inverter stands alone at the left end of each stage.
+     - Drawn, inverter aside.
+   * - Each MIM beside its twin, same orientation, same neighbours
+     - Every capacitor is placed beside its twin with the same orientation and 1.2 um apart. The input
+       capacitors lie in one row with an 11 um dummy at each end, so the Cal and Ct twins see
+       neighbours of the same size on their outer sides, while the Cpix and Cramp twins see an 11 um
+       capacitor on one side and a 14 um or a 1.3 um one on the other. Each coupling pair lies on the
+       axis of the stage that it feeds.
+     - Drawn, with unequal outer neighbours for Cpix and Cramp.
+   * - AZ, TZ and TSTEP lines cross the inputs of each stage alike
+     - The two tracks of a differential pair have the same span, with a free pitch between them and
+       beside them, and the input tracks lie below the switch-gate and test-step tracks, so a wire
+       that crosses one input of a stage crosses the other.
+     - Drawn.
+   * - Taps and a guard ring
+     - Every transistor has a guard ring of its own, joined to the vss or vdd rail; each clamp has its
+       own well and ring on the output that is its body.
+     - Drawn.
+   * - Ports labelled on metal in the top cell
+     - All fourteen ports of the schematic, on metal3 at the ends of their tracks.
+     - Drawn.
+
+The layout picture is ``doc/layout.png`` (``make layout-plot``).
+
+Its extraction slows every stage about twofold, and is not yet what the channel's rows simulate; the
+design failures (The drawn chain's wiring slows the stages) give the figures and ``signoff/pending``
+the open rows.

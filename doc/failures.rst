@@ -276,3 +276,74 @@ Testbench faults met while shortening the reading benches
   of vdd.
 - The full-ramp run ended at 25.0 us, at strobe 1002, so a full-ramp code above about 1001 would have
   read as no crossing. It now runs to 25.46 us, past the last strobe.
+
+The drawn chain's wiring slows the stages
+-----------------------------------------
+
+This failure is not fixed yet, and the chain's extraction is kept out of ``signoff/autsac.toml`` until
+it is (``signoff/pending``, ``chain_layout``).
+
+The schematic carried 1 fF of estimated wiring on each later stage input (2 fF on the stage-1 inputs)
+and none on the stage outputs. The drawn chain has about 13 fF of wiring on each stage-2 and stage-3
+input and 23 to 33 fF on each stage output. Part of it multiplies: about 2 fF couples each input to
+the opposite output of its own stage, which the stage's gain turns into a Miller load, and about 7 fF
+couples the two outputs of a stage to each other, a load that a differential signal sees twice. The
+coupling loss into each stage deepens and every stage settles about twice as slowly.
+
+Three layouts were drawn and extracted (Magic through ``signoff extract``, capacitance only), each
+with the channel's benches run at tt on its extraction. The first two were drafts of the layout
+script that were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Layout
+     - Wiring on the stage-2 input
+     - Wiring on a stage-1 output
+     - Gains 1 and 2 at tt
+     - Decision delay at tt
+     - Default delay over tau_rel at tt
+   * - Three stages side by side over one shared channel, the capacitors in one row below them
+     - 37.9 fF
+     - 45.0 fF
+     - 3.16, 3.90
+     - not run
+     - not run
+   * - Stages stacked, each coupling capacitor over the stage that it feeds, the switches beside the
+       input pair
+     - 20.3 fF
+     - 41.8 fF
+     - 3.47, 3.21
+     - 53.27 ns
+     - not run
+   * - The same with the rails on the channel side, every via at the channel end of its stripe, the
+       pair's drains routed away from its gates and a free pitch beside each differential track
+       (``layout/autsac_chain.tcl`` now)
+     - 13.3 fF
+     - 33.1 fF
+     - 4.28, 4.01
+     - 48.88 ns (53.76 ns at fs_hot)
+     - 3.50
+
+On the last layout, at tt, the channel's other figures hold on the extraction: tz_ratio 1.46 % and
+tz3_shift 20.5 mV (tztest), a code error of 2.4 to 2.7 LSB with a release margin of 2.26 (convert)
+and a residual offset of -0.198 mV in two mismatch samples (offset). The chain configuration reads
+the stage gains on it at every corner: 3.84 to 4.47 for stage 1 and 3.60 to 4.20 for stage 2, against
+5. These runs are ``make drawn`` (``signoff sim benches/drawn.toml``) and ``signoff run
+signoff/chain.toml`` on the files of commit 8a20206.
+
+About half of the coupling between the two outputs of a stage comes from its clamps, each in a well
+of its own on one output: a Magic extraction of the same layout without them (not kept, outside the
+sign-off) read the output-to-output capacitance at 53 % of that with them, and the total on an output
+at 83 %.
+
+The fix is a stage sized for the drawn wiring, and it is not made yet. The schematic with the drawn
+loads as lumped capacitors (20 fF on each later stage input, 40 fF on each output) gave the second
+layout's figures within a tenth (stage-1 gain 3.60 against 3.47 at tt), so lumped loads serve for
+sizing. On them, twice the stage current (tails of 80 um) brought the conversion time constant back
+from 9.2 to 5.1 ns at tt but cost gain (3.1) and tail headroom (77 mV at ss_cold, against 100), and
+100 fF coupling capacitors with it brought the gains to 3.9 to 4.2 over tt, fs_hot, ss_cold and
+ff_hot (``signoff sim`` of the chain bench with ``--schematic``, on copies of the stage and chain
+that are not kept). The re-sized stage therefore needs its auto-zero level window and its
+gain re-solved together with its speed, and the delay cells scaled to the new release tau.
