@@ -338,12 +338,86 @@ of its own on one output: a Magic extraction of the same layout without them (no
 sign-off) read the output-to-output capacitance at 53 % of that with them, and the total on an output
 at 83 %.
 
-The fix is a stage sized for the drawn wiring, and it is not made yet. The schematic with the drawn
-loads as lumped capacitors (20 fF on each later stage input, 40 fF on each output) gave the second
-layout's figures within a tenth (stage-1 gain 3.60 against 3.47 at tt), so lumped loads serve for
-sizing. On them, twice the stage current (tails of 80 um) brought the conversion time constant back
-from 9.2 to 5.1 ns at tt but cost gain (3.1) and tail headroom (77 mV at ss_cold, against 100), and
-100 fF coupling capacitors with it brought the gains to 3.9 to 4.2 over tt, fs_hot, ss_cold and
-ff_hot (``signoff sim`` of the chain bench with ``--schematic``, on copies of the stage and chain
-that are not kept). The re-sized stage therefore needs its auto-zero level window and its
-gain re-solved together with its speed, and the delay cells scaled to the new release tau.
+The fix was sought first in the stage's sizes, and none was found. The second layout's loads, lumped
+(20 fF on each later stage input, 40 fF on each output), had given its figures within a tenth
+(stage-1 gain 3.60 against 3.47 at tt). The third layout's loads were then lumped more closely: on each
+stage output 12 to 16 fF to vss and 6.1 to 7.4 fF to the other output; on each later stage input 7 fF
+to vss, 1.7 fF to its twin, 1.4 fF to the opposite output of its own stage, 0.5 fF to the output on
+its own side and 2.5 fF beside its coupling capacitor; 40 fF more to vss on each stage-1 input. At
+the present sizes they gave gains of 4.49 and 4.28, a conversion time constant of 8.42 ns at tt and a
+decision delay of 50.25 ns at fs_hot, against 4.28, 4.01, 8.66 ns and 53.76 ns on the extraction, so
+they are a little optimistic. Each variant below is a copy of the stage and chain with the lumped
+loads, not kept, run with ``signoff sim`` of the chain and stage bias benches (and of the delay
+bench where a figure is given); "widths times k" scales the tail, pair, sources, diodes and clamps
+together, which keeps every current ratio and the auto-zero level to first order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Variant, with the lumped loads
+     - Gains 1 and 2 at ff_hot (at least 5)
+     - Conversion tau at ff_hot
+     - Decision delay at fs_hot (at most 40 ns)
+     - Tail headroom at ss_cold (at least 100 mV)
+     - Stage current at ss_cold
+   * - Present sizes, Cc 50 fF
+     - 4.06, 3.83
+     - 8.64 ns
+     - 50.25 ns
+     - 136.7 mV
+     - 14.0 uA
+   * - Cc 100 fF
+     - 5.08, 4.67
+     - 9.47 ns
+     - not run
+     - 136.7 mV
+     - 14.0 uA
+   * - Cc 100 fF, sources 3.6 um (less diode current, more gain)
+     - 5.47, 4.88
+     - 10.00 ns
+     - not run
+     - 153.7 mV
+     - 14.0 uA
+   * - Widths times 1.5, Cc 100 fF
+     - 4.62, 4.51
+     - 7.41 ns
+     - not run
+     - 117.3 mV
+     - 20.9 uA
+   * - Widths times 2, Cc 100 fF
+     - 4.27, 4.23
+     - 6.15 ns
+     - not run
+     - 103.3 mV
+     - 27.8 uA
+   * - Widths times 2.5, Cc 100 fF
+     - 4.01, 3.99
+     - 5.38 ns
+     - 40.69 ns
+     - 96.4 mV
+     - 34.7 uA
+   * - Widths times 2.5, the pair at 6 um, Cc 100 fF
+     - 4.32, 4.30
+     - 5.16 ns
+     - 39.97 ns
+     - 79.3 mV
+     - 34.4 uA
+   * - The schematic without drawn wiring, present sizes
+     - 5.32, 5.32
+     - 4.11 ns
+     - 37.36 ns
+     - 136.7 mV
+     - 14.0 uA
+
+The stage's conversion time constant is its gain times the capacitance that it drives over the pair's
+gm. More current with wider devices divides only the wiring's share of that capacitance, while the
+pair's gate capacitance grows with its width and deepens the coupling loss, which a larger Cc buys
+back at the price of the release tau (about twice as long at 100 fF) and so of the stagger's delays.
+At 2.5 times the stage current, 35 uA of the 60 uA that the whole channel may draw at typical, the
+lumped loads still gave 40.69 ns at fs_hot, where they read 3.5 ns under the extraction, and missed
+the gains by a fifth and the tail headroom by 4 mV. Re-sizing alone therefore does not meet the extracted rows: the drawn
+stage must carry less wiring on its outputs and inputs. Not tried yet: clamps in the loads' own well
+(their body on vdd instead of on an output, which removes two wells from each output), coupling
+capacitors whose bottom plates sit over the stage that drives them rather than the one they feed,
+and diode loads of a shorter channel.
