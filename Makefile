@@ -9,7 +9,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic layout requirements run test lock fullramp bench crossings drawn plots layout-plot clean
+.PHONY: all logic layout flow requirements run test lock fullramp bench crossings drawn plots layout-plot clean
 
 all: logic layout
 
@@ -25,6 +25,11 @@ build/layout/autsac_chain.gds: layout/autsac_chain.tcl
 	  || { tail -20 magic.log; exit 1; }
 	@grep "Magic DRC errors" build/layout/magic.log
 	test -s $@
+
+# The control logic through the stock OpenROAD flow on sky130hd, with its slacks and violations
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=build/flow sh flow/run.sh
 
 # Python packages of the measurement scripts and plots
 # No pip cache is kept, so an empty or unwritable HOME is no hindrance.

@@ -315,7 +315,9 @@ against the kit's rules and against the schematic, and reads the stage gains on 
      - The two tracks of a differential pair have the same span, with a free pitch between them and
        beside them, and the input tracks lie below the switch-gate and test-step tracks, so a wire
        that crosses one input of a stage crosses the other.
-     - Drawn.
+     - Drawn. The chain configuration's test-step row (``tstep_shift``, the TZ3 shift's window of 15
+       to 25 mV, from the chain alone) guards the TSTEP track: its planted fault moves that track into
+       the free pitch beside g1p.
    * - Taps and a guard ring
      - Every transistor has a guard ring of its own, joined to the vss or vdd rail; each clamp has its
        own well and ring on the output that is its body.

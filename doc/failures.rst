@@ -417,7 +417,12 @@ back at the price of the release tau (about twice as long at 100 fF) and so of t
 At 2.5 times the stage current, 35 uA of the 60 uA that the whole channel may draw at typical, the
 lumped loads still gave 40.69 ns at fs_hot, where they read 3.5 ns under the extraction, and missed
 the gains by a fifth and the tail headroom by 4 mV. Re-sizing alone therefore does not meet the extracted rows: the drawn
-stage must carry less wiring on its outputs and inputs. Not tried yet: clamps in the loads' own well
+stage must carry less wiring on its outputs and inputs. With every lumped load halved, the same runs
+gave 44.31 ns at fs_hot at the present sizes; 100 fF coupling capacitors then met the gains (5.61 and
+5.46 at ff_hot) at 44.59 ns, and twice the widths with them met the delay (38.71 ns) at gains of 4.56
+and 4.55 with the 103 mV of headroom of that scaling. So halving the wiring is not enough either, and
+the delay, the gains and the headroom together need both less wiring and a stage whose gain costs
+less capacitance per unit of gm. Not tried yet: clamps in the loads' own well
 (their body on vdd instead of on an output, which removes two wells from each output), coupling
 capacitors whose bottom plates sit over the stage that drives them rather than the one they feed,
 and diode loads of a shorter channel.

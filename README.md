@@ -89,7 +89,8 @@ prints. The crossings of the specification's ranges that no row runs are in Corn
 ## Getting started
 
 The project needs `signoff`, the sign-off command of this design flow, on PATH, together with ngspice
-(45, with d_cosim), Icarus Verilog, Magic and the SKY130 kit under `$PDK_ROOT`. `signoff` runs the benches
+(45, with d_cosim), Icarus Verilog, Magic, OpenROAD with Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`
+and the SKY130 kit under `$PDK_ROOT`. `signoff` runs the benches
 at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -104,6 +105,8 @@ the gain chain's layout with Magic (`make layout`, into `build/layout/`).
 
 `make bench BENCH=delay CORNER=ss_hot` runs one bench at one corner while designing, and
 `make fullramp CORNER=tt` converts one input near code 1000 both in a window and over the whole ramp,
+`make flow` takes the control logic through the stock OpenROAD flow on sky130hd and prints its slacks
+at the slow and fast Liberty corners and its violations (the `flow` bench does the same in sign-off),
 `make drawn DRAWN="delay tztest" CORNER=tt` runs the channel's benches on the drawn chain's
 extraction (`benches/drawn.toml`), and `make plots` draws the plots above from the last sign-off run
 and `make layout-plot` the layout's picture, with KLayout's Python module (`$PYTHON_EXE`).
@@ -117,8 +120,9 @@ runs `make test`.
 | `layout/` | `autsac_chain.tcl`, the Magic script that draws the gain chain from the kit's device generators and wires it by hand-placed paths |
 | `cells/` | one hand-written SPICE subcircuit a block: `autsac_bias`, `autsac_sampler`, `autsac_chain` with `autsac_stage`, `autsac_stagger` with `autsac_delay` and `autsac_schmitt`, `autsac_latch`, and `autsac_channel`, which wires them |
 | `rtl/` | `autsac_ctrl.sv`, the conversion control and 10-bit counter |
+| `flow/` | the control logic's OpenROAD flow: its configuration and constraints, `run.sh`, which runs the flow and its timing report (`report.tcl`), and `figures.py`, which prints the flow's figures |
 | `benches/` | ngspice decks named after the figures they print, the testbench parts that they share (`channel_tb.spice`, `reading_tb.spice`, `reading_control.spice`), the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
 | `signoff/` | the locked limits (`autsac.limits.toml`, copied by `make lock`), the configurations `autsac.toml` and `chain.toml`, and `pending` |
-| `tests/` | tests of the measurement scripts, with their synthetic inputs in `tests/cases/`, and the planted faults in `tests/faults/`, each a patch whose first lines say that it is a deliberate test bug |
+| `tests/` | tests of the measurement scripts and of the flow's figures, with their synthetic inputs in `tests/cases/`, and the planted faults in `tests/faults/`, each a patch whose first lines say that it is a deliberate test bug |
 | `doc/` | the design review table, the design failures, the CPU time of each bench, the corners and crossings, and the plots with `plots.py` and `layout_png.py`, which draw them |
-| `build/` | written by make and signoff and never committed: the compiled control logic, the layout and its extraction, the stamp of the Python install and the last sign-off run |
+| `build/` | written by make and signoff and never committed: the compiled control logic, the layout and its extraction, the flow's run, the stamp of the Python install and the last sign-off run |
