@@ -57,17 +57,19 @@ let lag_free_mv = (threshold - vpix_v) * 1e3
 echo "threshold_offset_mv = $&lag_free_mv"
 
 * Worst phase by bisection
-* The ramp crosses the threshold 64 clocks plus phase after strobe 0. As the phase grows, the decision
-* slips to the next strobe, and just past that slip the wait is longest. Six halvings leave 0.31 ns.
+* The ramp crosses the threshold 16 clocks plus phase after strobe 0, as a code window starts 16 counts
+* before the ideal code: the chain is still saturated at strobe 0, so it comes out of saturation as in a
+* conversion. As the phase grows, the decision slips to the next strobe, and just past that slip the
+* wait is longest. Six halvings leave 0.31 ns.
 * A phase of a whole clock decides one strobe later by construction, so it serves when no halving slipped.
 alterparam step = 1m
-alterparam fall = 72
+alterparam fall = 24
 alterparam rise = 0
 while trial < 8
-  let top = threshold + 64e-3 + phase * 1e-3 / 20e-9
+  let top = threshold + 16e-3 + phase * 1e-3 / 20e-9
   alterparam top = $&top
   reset
-  tran 0.2n 2630n
+  tran 0.2n 1670n
   meas tran crossing when v(vramp)=$&threshold fall=1 from=1150n
   meas tran decided when v(dout)=$&half rise=1 from=crossing
   let strobe_index = floor((decided - 1150e-9) / 20e-9)
