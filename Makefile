@@ -48,13 +48,19 @@ build/logic/autsac_ctrl_cosim.vvp: rtl/autsac_ctrl.sv benches/logic/autsac_ctrl_
 run: requirements logic layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
-# Measurement tests, then every sign-off configuration whole
+# Measurement tests, and every sign-off configuration whole. The tests run on one core beside the
+# sign-off, their output kept apart, and either failing fails the target.
 test: requirements logic layout
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	mkdir -p build
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  $(SIGNOFF) run $$config || { status=1; break; }; \
+	done; \
+	wait $$tests || { echo "measurement tests failed:"; cat build/pytest.log; exit 1; }; \
+	echo "measurement tests:"; tail -1 build/pytest.log; \
+	exit $$status
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

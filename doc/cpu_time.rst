@@ -265,3 +265,43 @@ one run sharing the eight cores, like a CI run:
 So the extracted chain would take CI to about an hour as the benches stand. When the re-sized chain's
 extraction joins the channel's configuration, the benches must be shortened again, never their
 samples or corners.
+
+The control logic's flow and the chain's runs
+---------------------------------------------
+
+The OpenROAD flow of the control logic (the ``flow`` bench) runs once, on one thread, in about 1 min
+50 s, beside the simulations. The chain configuration adds its design-rule checks, its layout match,
+the chain and test-step benches at five corners and its planted fault, about 30 s in all after the
+channel's configuration.
+
+The CI run of 9621f71, the first with the flow, took 31 min 55 s with 234.9 CPU minutes of ngspice
+runs, against 215.0 in the CI run of 752c581 on the same benches. The runs were 4 to 21 % slower
+each (offset 28.8 s against 26.9 s on average, delay 303 s against 253 s); one offset deck run alone
+took 32.3 s against the 30.96 s of the same deck before (Solver), so part of it is the machine.
+
+The sign-off starts the runs of the specification's rows first and the project's rows after them.
+The fullramp runs, about 7 minutes each and the longest, belong to a project row, so they start only
+when the specification's runs are all under way, 22 minutes in, and end last: the channel's
+configuration cannot end before about 29 minutes unless the runs before them shrink.
+
+Three changes were tried, each compared with the run before it on the same netlists:
+
+1. The delay bench's phase trials start 16 clocks before the crossing, as a code window does, instead
+   of 64. The chain is still saturated at strobe 0, and at equal phases the waits agreed within
+   0.03 ns (fs_hot: 21.323 against 21.333 ns, 31.220 against 31.204 ns). The worst delay read 36.29 ns
+   at ss_hot (36.28 before) and 33.15 ns at ff_cold (the same); at fs_hot the slip fell on the other
+   side of a trial 0.31 ns wide, 37.09 ns against 37.36 ns. At fs_hot a run took 192 s, three runs at
+   once, against 294 s in the CI run of 9621f71. Kept; the
+   CI run of edcafaa took 30 min 13 s with 223.8 CPU minutes.
+2. A time step of up to 1 ns in the auto-zero phase of the reading benches' fine pass, with a
+   breakpoint every 0.5 ns from the end of auto-zero on. Eight offset samples at tt took 24 to 29 s
+   against 29 to 33 s, but three of their readings moved by one step, all by -0.1 mV. Not kept.
+3. The same in the delay bench, with a breakpoint every 0.2 ns after auto-zero, in its threshold pass
+   and trials alike. A run took 86 s, but the worst delay moved by -0.57 ns at fs_hot, -1.15 ns at
+   ss_hot and +3.12 ns at ff_cold. Its threshold pass reads the threshold to 0.05 mV, 1 ns of the ramp,
+   and a small change in the auto-zero phase moves where the decision slips by more than that. Not
+   kept; the delay figure's own spread is in the design failures (Testbench faults met while
+   shortening the reading benches).
+
+The measurement tests now run on one core beside the sign-off instead of before it, which takes about
+20 s off the serial part of CI.

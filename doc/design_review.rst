@@ -14,6 +14,46 @@ Every figure below is from the CI run of commit 752c581 (``.ci/run`` on a clean 
 HOME, which runs ``signoff run signoff/autsac.toml`` whole), on the schematic with estimated wire
 loads, unless the row names another run. The bench that printed it is named in each row.
 
+Since then the estimated wire capacitors have left the chain's schematic, which its layout must
+match, and the delay bench's phase trials start 16 clocks before the crossing instead of 64. The CI
+run of commit edcafaa moved these row figures; the other rows' figures it printed alike, while the
+further bench figures quoted in the findings were not compared again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Row
+     - CI, 752c581
+     - CI, edcafaa
+   * - offset
+     - -0.67 mV at ss_hot
+     - -0.66 mV at ff_hot
+   * - delay
+     - 37.42 ns at fs_hot
+     - 37.09 ns at fs_hot
+   * - held_margin
+     - 155.1 mV at ff_hot
+     - 148.6 mV at ff_hot
+   * - stage_gain1 and 2
+     - 5.23, 5.23 at ff_hot
+     - 5.32, 5.32 at ff_hot
+   * - stage_gain1 and 2 at 1.62 V
+     - 5.10, 5.09
+     - 5.19, 5.18
+   * - g1p_margin
+     - 113.6 mV at fs_hot
+     - 112.7 mV at fs_hot
+   * - g1p_margin at 1.62 V
+     - 150.7 mV
+     - 149.7 mV
+   * - tail_headroom_samples
+     - 123.9 mV
+     - 122.5 mV
+   * - diode_current_spread
+     - 0.047
+     - 0.055
+
 Findings of the review
 ----------------------
 

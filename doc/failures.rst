@@ -120,7 +120,7 @@ The whole-channel sign-off run failed the psrr row (offset change over supply) a
 1.62 V) and the delay bench at ss_cold, which found no decision. Internal nodes of an offset reading at
 ss_cold without mismatch showed the chain crossing zero at the right ramp level at both supplies, but
 at 1.62 V the latch returned 1 only when stage 3's outputs were 0.65 V apart, three strobes later
-(88 mV at 1.98 V). The strong-arm's cross-coupled pair was standard-threshold, and Vtn + |Vtp| of
+(88 mV at 1.98 V). The strong-arm's cross-coupled pair was standard-threshold, and Vtn + \|Vtp\| of
 about 1.6 V at ss and -40 C left it almost no regeneration at 1.62 V. The latch bench had missed it:
 it ran its inputs at a common mode of 1.2 V, not at the chain's auto-zero level, and no row read it,
 so it was not run in the sign-off. The cross-coupled pair and the preamplifier loads are now
@@ -276,6 +276,14 @@ Testbench faults met while shortening the reading benches
   of vdd.
 - The full-ramp run ended at 25.0 us, at strobe 1002, so a full-ramp code above about 1001 would have
   read as no crossing. It now runs to 25.46 us, past the last strobe.
+- Not fixed: the delay figure moves by up to 3 ns with small changes of the simulation that leave the
+  circuit alone. A time step of up to 1 ns in the auto-zero phase, taken alike in the threshold pass
+  and every phase trial, moved the worst delay by -0.57 ns at fs_hot, -1.15 ns at ss_hot and +3.12 ns
+  at ff_cold. Its cause is not shown. The threshold pass reads the threshold to 0.05 mV, which the
+  ramp crosses in 1 ns, and the phase at which the decision slips is found against that reading; but
+  3 ns is 0.15 mV, more than that step, and the threshold pass and the trials settle alike until the
+  ramp moves. A threshold taken from the stage-3 output's zero crossing on a held input would remove
+  the first part. The CI figure, 37.09 ns at fs_hot, has 2.9 ns of margin.
 
 The drawn chain's wiring slows the stages
 -----------------------------------------

@@ -1,0 +1,391 @@
+Autsac comparator channel
+=========================
+
+Autsac is the comparator channel of a 10-bit single-slope column ADC for a SKY130 image sensor. It
+samples a pixel column onto MIM capacitors, compares it with a ramp that all columns share, and latches
+the count of a 50 MHz clock at which the ramp crosses the pixel level. Three auto-zeroed differential
+gain stages are released one after the other by delays that track their own settling, so the charge
+that each auto-zero switch injects is absorbed by the stage after it, and the residual offset stays
+within 3 mV untrimmed over 1.62 to 1.98 V and -40 to 105 C. A test mode shows on every die that this
+cancellation works.
+
+Every figure in this datasheet names its source: the schematic (transistors with estimated wire loads,
+the gain chain without its drawn wiring), the extracted layout of the gain chain, or a hand estimate.
+The error model that the specification asks for is not built, so no figure here comes from it, and
+the curves and array figures that it should give are listed as open at the end.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, one domain
+   * - vpix
+     - analog in
+     - pixel column, from VREF - 1.024 V to VREF
+   * - vramp
+     - analog in
+     - shared ramp: rests at VREF and falls 1 mV a clock in the count phase
+   * - vref
+     - analog in
+     - black level to which the pixel is referred (1.2 V in every run here)
+   * - ibias
+     - current in
+     - 2 uA into the bias diode; every current of the channel is a ratio of it
+   * - clk
+     - digital in
+     - 50 MHz; the latch is strobed on its rising edge while en is high
+   * - az, samp, en
+     - digital in
+     - from the control logic: auto-zero, pixel tracking, strobe enable
+   * - dcode2..0
+     - digital in
+     - stagger delay code, 100 in use; changed only while az is high
+   * - tsel1..0
+     - digital in
+     - test step: 00 and 11 off, 01 on TZ1, 10 on TZ3; changed only while az is high
+   * - dout
+     - digital out
+     - the latched decision, valid 5 ns after a rising clk
+
+The control logic (``autsac_ctrl``, synthesisable SystemVerilog) has the ports clk, rst_n, start, dout,
+az, samp, en, ramp_run, code[9:0] and valid.
+
+Conversion and timing
+---------------------
+
+A start request, sampled on a rising clock edge, runs four phases of fixed length:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Phase
+     - Clocks
+     - Signals high
+     - What happens
+   * - auto-zero
+     - 32 (640 ns)
+     - az, samp
+     - every stage settles with its inputs shorted to its outputs; the sampling capacitor's bottom plate
+       tracks vpix
+   * - release
+     - 20 (400 ns)
+     - none
+     - the three stages are released in turn (TZ1, TZ2, TZ3); then the bottom plate leaves vpix and
+       takes the ramp
+   * - preset
+     - 4 (80 ns)
+     - none
+     - the ramp rests, or moves to the start of a window
+   * - count
+     - up to 1024
+     - en, ramp_run
+     - the ramp falls 1 mV a clock and the latch is strobed on every rising edge
+
+en and ramp_run change on falling clock edges. The decision of strobe k arrives at edge k + 1, and the
+logic stores k, the index of the first strobe that returned 1; with no crossing the code saturates at
+1023. A whole conversion over the full ramp takes 1080 clocks, 21.6 us.
+
+The pixel and the ramp reach the stage-1 input through one capacitor, Cpix: its bottom plate tracks
+vpix in auto-zero and carries the ramp after the release, while Cramp, of the same size, keeps its
+bottom plate on VREF. So the mismatch of Cpix to Cramp adds no gain error; summing the ramp through
+Cramp instead would lose about 0.35 % of gain per sigma of their mismatch, 3.6 LSB at full scale (Autsac
+architecture, Signal path and Budgets).
+
+The code is (VREF - VPIX) / 1 mV plus a systematic part. Strobe k samples the ramp as it reaches count
+k, so even an ideal comparator reads the first count at or past the pixel level, 0 to 1 count high;
+the chain's lag, the part of the decision delay that is not the wait for a clock edge, adds less than
+one count. Codes therefore read about one count high: at the typical corner the ideal codes 100.3,
+500.6 and 900.4 read 101, 502 and 902, errors of +0.7, +1.4 and +1.6 counts (CI run of edcafaa).
+
+Test mode
+---------
+
+With tsel = 01 a test capacitor on the stage-1 input steps the input by about 20 mV as stage 1 is
+released, which the staggered release must cancel; with tsel = 10 the same step comes after stage 3 is
+released and is read in full. The difference of the two readings from a normal one proves the
+cancellation on every die; the tester's readings, limits and time are in the production test of the
+auto-zero cancellation.
+
+Figures
+-------
+
+Every value is the worst over the corners of its row, from the CI run of commit edcafaa (``.ci/run``
+on a clean clone with an empty HOME), except where a row says it is not built. The corners are the
+specification's five and fs_hot (fs, 1.98 V, 105 C); "at 1.62 V" or "at 1.98 V" marks a crossing
+of supply against process. The model row is not built; the noise and fast-delay rows are stretch
+rows, printed and missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 16 22
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - Source
+   * - Residual offset, \|mean\| + 3 sigma (offset)
+     - within ±3 mV
+     - -0.66 mV
+     - ff_hot, 30 samples
+     - schematic, autsac_channel
+   * - Offset change over 1.62 to 1.98 V (psrr)
+     - within ±0.5 mV
+     - -0.1 mV
+     - tt sample 1
+     - schematic, autsac_channel
+   * - Offset change over -40 to 105 C (tempdrift)
+     - within ±1 mV
+     - 0.2 mV
+     - ff_hot sample 4
+     - schematic, autsac_channel
+   * - TZ1 shift over TZ3 shift (tz_ratio)
+     - at most 10 %
+     - 0 %
+     - every corner
+     - schematic, autsac_channel
+   * - TZ3 shift (tz3_shift)
+     - 15 to 25 mV
+     - 18.0 to 22.6 mV
+     - ff_hot, ss_cold
+     - schematic, autsac_channel
+   * - Decision delay at 1 mV per 20 ns (delay)
+     - at most 40 ns
+     - 37.09 ns
+     - fs_hot
+     - schematic, autsac_channel
+   * - Code error at three inputs (code)
+     - within ±6 LSB
+     - 1.7 LSB
+     - ss_hot
+     - schematic, autsac_channel with the logic
+   * - Code error at typical (code_tt)
+     - within ±6 LSB
+     - 1.6 LSB
+     - tt
+     - schematic, autsac_channel with the logic
+   * - Supply current (supply)
+     - at most 60 uA
+     - 36.84 uA
+     - tt
+     - schematic, autsac_channel
+   * - Auto-zero loop phase margin (stability)
+     - at least 60 deg
+     - 95.7 deg
+     - tt
+     - schematic, autsac_stage
+   * - Control-logic bench failures (logic_bench)
+     - 0
+     - 0
+     - RTL
+     - RTL, autsac_ctrl
+   * - Unknown outputs after reset (logic_reset)
+     - 0
+     - 0
+     - RTL
+     - RTL, autsac_ctrl
+   * - Setup slack of the logic (flow_setup)
+     - at least 0 ns
+     - 3.932 ns
+     - ss 1.60 V 100 C and ff 1.95 V -40 C, 5 % derate
+     - routed autsac_ctrl, sky130hd
+   * - Hold slack of the logic (flow_hold)
+     - at least 0 ns
+     - 0.097 ns
+     - the same
+     - routed autsac_ctrl, sky130hd
+   * - Routing and antenna violations (flow_route)
+     - 0
+     - 0
+     - 
+     - routed autsac_ctrl, sky130hd
+   * - Model minus transistors (model)
+     - within ±0.5 mV
+     - not built
+     - 
+     - 
+   * - Input noise, stretch (noise)
+     - at most 400 uV
+     - 814.6 uV, missed
+     - ss_hot
+     - schematic, autsac_stage, estimate from .noise plus kT/C
+   * - Decision delay, stretch (delay_fast)
+     - at most 20 ns
+     - 37.09 ns, missed
+     - fs_hot
+     - schematic, autsac_channel
+   * - Full-ramp minus window code (fullramp_agreement)
+     - within ±1 LSB
+     - -1
+     - tt, ff_hot
+     - schematic, autsac_channel with the logic
+   * - Held input below vdd, full ramp (held_margin)
+     - at least 100 mV
+     - 148.6 mV
+     - ff_hot
+     - schematic, autsac_channel with the logic
+   * - Release margin (release_margin)
+     - at least 1.2
+     - 1.75
+     - ss_hot
+     - schematic, autsac_channel with the logic
+   * - Latch decision, 1 mV in (latch_decision)
+     - at most 5 ns
+     - 4.46 ns
+     - ss_cold
+     - schematic, autsac_latch
+   * - Stage gains (stage_gain1 to 3)
+     - at least 5
+     - 5.32, 5.32, 7.08
+     - ff_hot, ff_hot, ss_hot
+     - schematic, autsac_chain
+   * - Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply)
+     - at least 5
+     - 5.19, 5.18, 7.16
+     - ff_hot at 1.62 V
+     - schematic, autsac_chain
+   * - vdd minus g1p peak (g1p_margin)
+     - at least 100 mV
+     - 112.7 mV
+     - fs_hot
+     - schematic, autsac_chain
+   * - vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply)
+     - at least 100 mV
+     - 149.7 mV
+     - ff_hot at 1.62 V
+     - schematic, autsac_chain
+   * - Tail headroom (tail_headroom)
+     - at least 100 mV
+     - 136.7 mV
+     - ss_cold
+     - schematic, autsac_stage
+   * - Tail headroom, 10 mismatch samples (tail_headroom_samples)
+     - at least 100 mV
+     - 122.5 mV
+     - ss_cold sample 1
+     - schematic, autsac_stage
+   * - Diode-load current sigma over mean, 10 samples (diode_current_spread)
+     - at most 0.1
+     - 0.055
+     - ss_cold
+     - schematic, autsac_stage
+   * - Auto-zero switch overdrive (az_switch_overdrive)
+     - at least 150 mV
+     - 402.2 mV
+     - ff_cold
+     - schematic, autsac_stage
+   * - The same at 1.62 V and at 1.98 V (az_switch_overdrive_ff_low_supply, _ss_high_supply)
+     - at least 150 mV
+     - 356.0 mV, 469.8 mV
+     - ff_hot at 1.62 V, ss_hot at 1.98 V
+     - schematic, autsac_stage
+   * - Default delay over release tau (stagger_default)
+     - at least 5
+     - 5.49
+     - ss_cold
+     - schematic, autsac_stagger with autsac_chain
+   * - The same, 10 mismatch samples (stagger_default_samples)
+     - at least 5
+     - 5.48
+     - ss_hot sample 2
+     - schematic, autsac_stagger with autsac_chain
+   * - The same at 1.62 V and at 1.98 V (stagger_default_ff_low_supply, _ss_high_supply)
+     - at least 5
+     - 5.78, 5.87
+     - ff_hot at 1.62 V, ss_hot at 1.98 V
+     - schematic, autsac_stagger with autsac_chain
+   * - TZ3 shift at 1.62 V and at 1.98 V (tz3_shift_ff_low_supply, _ss_high_supply)
+     - 15 to 25 mV
+     - 18.0 mV, 22.6 mV
+     - ff_hot at 1.62 V, ss_cold at 1.98 V
+     - schematic, autsac_channel
+   * - Switch off to TSTEP edge (tstep_after_switch)
+     - positive
+     - 0.31 ns
+     - ff_cold
+     - schematic, autsac_stagger with autsac_chain
+   * - That interval over TZ1 to TZ2 (tstep_lag_share)
+     - at most 0.2
+     - 0.018
+     - ss_cold
+     - schematic, autsac_stagger with autsac_chain
+   * - Sampler settling (sampler_settle)
+     - within ±0.1 mV
+     - -2e-5 mV
+     - tt
+     - schematic, autsac_sampler
+   * - Leakage into a held input (held_leak)
+     - within ±5 pA
+     - -1.65 pA
+     - fs_hot
+     - schematic, autsac_stage switches
+   * - Code past the end of the ramp (saturation)
+     - 1023
+     - 1023
+     - every corner
+     - schematic, autsac_channel with the logic
+   * - Design rules of the drawn chain (chain.toml drc)
+     - no error
+     - none, Magic and KLayout
+     - 
+     - layout, autsac_chain
+   * - Layout against schematic (chain.toml lvs)
+     - match
+     - match
+     - 
+     - layout, autsac_chain
+   * - Stage gains on the chain alone (chain.toml stage_gain1 to 3)
+     - at least 5
+     - 3.84 and 3.60, missed; 5.88
+     - ff_hot, ff_hot, ss_hot
+     - extracted autsac_chain
+   * - Test-step shift on the chain alone (chain.toml tstep_shift)
+     - 15 to 25 mV
+     - 18.2 to 22.6 mV
+     - ff_cold, ss_hot
+     - extracted autsac_chain
+
+Curves
+------
+
+.. image:: offset.png
+
+Residual offset of each fixed-seed mismatch sample at every corner (schematic, CI run of edcafaa).
+
+.. image:: stagger.png
+
+Release delay over the release time constant at every corner and code (schematic, CI run of edcafaa).
+
+.. image:: layout.png
+
+The drawn gain chain (``make layout-plot``).
+
+What the array asks of the channel
+----------------------------------
+
+These are hand estimates from the channel's capacitors and timing, not from the error model:
+
+- Ramp loading: each column loads the ramp with Cpix (250 fF) in series with the rest of the stage-1
+  input (about 660 fF), about 180 fF, plus its bottom-plate wiring; 128 columns are about 23 pF. At
+  1 mV per 20 ns the ramp then carries about 1.2 uA.
+- Ramp skew: a column whose ramp lags by t reads it later by t, an offset of t x 0.05 mV/ns, so 10 ns
+  of skew along the line is 0.5 mV, a sixth of the offset limit.
+- Clock skew: a clock edge late by t samples the ramp t later, the same 0.05 mV/ns.
+- Bias: each channel takes its own 2 uA on ibias; 128 channels take 256 uA from the bias source.
+
+Open
+----
+
+The specification's parts that this datasheet lacks are in the pending list that CI prints: the
+error model with its curves of residual offset against delay code and its full-ramp INL and DNL, the
+model's versions of the array figures above, and the extracted rows of the drawn chain, whose wiring
+misses the decision delay and the stage gains.

@@ -27,62 +27,77 @@ mismatch to Cramp (whose bottom plate sits on VREF) adds no gain error.
 
 ## Results
 
-The value is the worst over the corners of each row. The first twelve rows are the specification's,
-the next four its rows not built yet and its stretch rows, and the rest are the project's own rows for
-the budgets of the architecture. "CI, 752c581" is the CI run of that commit (`.ci/run` on a clean
-clone with an empty HOME, 2026-12-25, last line `SIGNOFF OPEN`, 28 min 30 s on eight cores), and
-the design review table gives the figures of each bench from the same run. The corners are the
-specification's five and fs_hot (fs, 1.98 V, 105 C), a corner of the project's own; "at 1.62 V" or
-"at 1.98 V" marks a row run at a crossing of supply against process.
+The value is the worst over the corners of each row. The first fifteen rows are the specification's,
+the next three its row not built yet and its stretch rows, then come the project's own rows for the
+budgets of the architecture, and last the rows of the drawn chain alone (`signoff/chain.toml`).
+"Source" says what was simulated: the schematic (transistors, the gain chain without its drawn
+wiring), the extracted layout of the gain chain, the RTL, or the logic routed by OpenROAD. "CI,
+edcafaa" is the CI run of that commit (`.ci/run` on a clean clone with an empty HOME, 2026-12-25,
+last lines `SIGNOFF OPEN` for both configurations, 30 min 13 s on eight cores), and the design review
+table gives the figures of each bench. The corners are the specification's five and fs_hot (fs,
+1.98 V, 105 C), a corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at a
+crossing of supply against process.
 
-| Figure | Limit | Value | Corner | Schematic | Run |
+The specification asks for the offset, TZ and delay rows on the extracted chain. The chain is drawn
+and matches its schematic, but its extraction misses the decision delay (53.76 ns at fs_hot against
+40, `make drawn` on 8a20206) and the stage gains, so the channel's rows above still come from the
+schematic; the design failures (The drawn chain's wiring slows the stages) give the figures and
+`signoff/pending` the open rows.
+
+| Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Residual offset, \|mean\| + 3 sigma (offset) | within ±3 mV | -0.67 mV | ss_hot, 30 samples | autsac_channel | CI, 752c581 |
-| Offset change over 1.62 to 1.98 V (psrr) | within ±0.5 mV | -0.1 mV | tt sample 1 | autsac_channel | CI, 752c581 |
-| Offset change over -40 to 105 C (tempdrift) | within ±1 mV | 0.2 mV | ff_hot sample 4 | autsac_channel | CI, 752c581 |
-| TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0 % | every corner | autsac_channel | CI, 752c581 |
-| TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 22.6 mV | ff_hot, ss_cold | autsac_channel | CI, 752c581 |
-| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 37.42 ns | fs_hot | autsac_channel | CI, 752c581 |
-| Code error at three inputs (code) | within ±6 LSB | 1.7 LSB | ss_hot | autsac_channel | CI, 752c581 |
-| Code error at typical (code_tt) | within ±6 LSB | 1.6 LSB | tt | autsac_channel | CI, 752c581 |
-| Supply current (supply) | at most 60 uA | 36.84 uA | tt | autsac_channel | CI, 752c581 |
-| Auto-zero loop phase margin (stability) | at least 60 deg | 95.7 deg | tt | autsac_stage | CI, 752c581 |
-| Control-logic bench failures (logic_bench) | 0 | 0 | RTL | autsac_ctrl | CI, 752c581 |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | autsac_ctrl | CI, 752c581 |
+| Residual offset, \|mean\| + 3 sigma (offset) | within ±3 mV | -0.66 mV | ff_hot, 30 samples | schematic, autsac_channel | CI, edcafaa |
+| Offset change over 1.62 to 1.98 V (psrr) | within ±0.5 mV | -0.1 mV | tt sample 1 | schematic, autsac_channel | CI, edcafaa |
+| Offset change over -40 to 105 C (tempdrift) | within ±1 mV | 0.2 mV | ff_hot sample 4 | schematic, autsac_channel | CI, edcafaa |
+| TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0 % | every corner | schematic, autsac_channel | CI, edcafaa |
+| TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 22.6 mV | ff_hot, ss_cold | schematic, autsac_channel | CI, edcafaa |
+| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 37.09 ns | fs_hot | schematic, autsac_channel | CI, edcafaa |
+| Code error at three inputs (code) | within ±6 LSB | 1.7 LSB | ss_hot | schematic, autsac_channel with the logic | CI, edcafaa |
+| Code error at typical (code_tt) | within ±6 LSB | 1.6 LSB | tt | schematic, autsac_channel with the logic | CI, edcafaa |
+| Supply current (supply) | at most 60 uA | 36.84 uA | tt | schematic, autsac_channel | CI, edcafaa |
+| Auto-zero loop phase margin (stability) | at least 60 deg | 95.7 deg | tt | schematic, autsac_stage | CI, edcafaa |
+| Control-logic bench failures (logic_bench) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, edcafaa |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, edcafaa |
+| Setup slack of the logic (flow_setup) | at least 0 ns | 3.932 ns | ss 1.60 V 100 C and ff 1.95 V -40 C, 5 % derate | routed autsac_ctrl, sky130hd | CI, edcafaa |
+| Hold slack of the logic (flow_hold) | at least 0 ns | 0.097 ns | the same | routed autsac_ctrl, sky130hd | CI, edcafaa |
+| Routing and antenna violations (flow_route) | 0 | 0 |  | routed autsac_ctrl, sky130hd | CI, edcafaa |
 | Model minus transistors (model) | within ±0.5 mV | not built |  |  |  |
-| Setup, hold, routing of the logic (flow rows) | no negative slack, no violation | not built |  |  |  |
-| Input noise, stretch (noise) | at most 400 uV | 814.6 uV, missed | ss_hot | autsac_stage | CI, 752c581 |
-| Decision delay, stretch (delay_fast) | at most 20 ns | 37.42 ns, missed | fs_hot | autsac_channel | CI, 752c581 |
-| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | -1 | tt, ff_hot | autsac_channel | CI, 752c581 |
-| Held input below vdd, full ramp (held_margin) | at least 100 mV | 155.1 mV | ff_hot | autsac_channel | CI, 752c581 |
-| Release margin (release_margin) | at least 1.2 | 1.75 | ss_hot | autsac_channel | CI, 752c581 |
-| Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.46 ns | ss_cold | autsac_latch | CI, 752c581 |
-| Stage gains (stage_gain1 to 3) | at least 5 | 5.23, 5.23, 7.08 | ff_hot, ff_hot, ss_hot | autsac_chain | CI, 752c581 |
-| Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply) | at least 5 | 5.10, 5.09, 7.16 | ff_hot at 1.62 V | autsac_chain | CI, 752c581 |
-| vdd minus g1p peak (g1p_margin) | at least 100 mV | 113.6 mV | fs_hot | autsac_chain | CI, 752c581 |
-| vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply) | at least 100 mV | 150.7 mV | ff_hot at 1.62 V | autsac_chain | CI, 752c581 |
-| Tail headroom (tail_headroom) | at least 100 mV | 136.7 mV | ss_cold | autsac_chain | CI, 752c581 |
-| Tail headroom, 10 mismatch samples (tail_headroom_samples) | at least 100 mV | 123.9 mV | ss_cold sample 10 | autsac_chain | CI, 752c581 |
-| Diode-load current sigma over mean, 10 samples (diode_current_spread) | at most 0.1 | 0.047 | ss_cold | autsac_chain | CI, 752c581 |
-| Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 402.2 mV | ff_cold | autsac_chain | CI, 752c581 |
-| The same at 1.62 V and at 1.98 V (az_switch_overdrive_ff_low_supply, _ss_high_supply) | at least 150 mV | 356.0 mV, 469.8 mV | ff_hot at 1.62 V, ss_hot at 1.98 V | autsac_chain | CI, 752c581 |
-| Default delay over release tau (stagger_default) | at least 5 | 5.49 | ss_cold | autsac_stagger | CI, 752c581 |
-| The same, 10 mismatch samples (stagger_default_samples) | at least 5 | 5.48 | ss_hot sample 2 | autsac_stagger | CI, 752c581 |
-| The same at 1.62 V and at 1.98 V (stagger_default_ff_low_supply, _ss_high_supply) | at least 5 | 5.78, 5.87 | ff_hot at 1.62 V, ss_hot at 1.98 V | autsac_stagger | CI, 752c581 |
-| TZ3 shift at 1.62 V and at 1.98 V (tz3_shift_ff_low_supply, _ss_high_supply) | 15 to 25 mV | 18.0 mV, 22.6 mV | ff_hot at 1.62 V, ss_cold at 1.98 V | autsac_channel | CI, 752c581 |
-| Switch off to TSTEP edge (tstep_after_switch) | positive | 0.31 ns | ff_cold | autsac_stagger | CI, 752c581 |
-| That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.018 | ss_cold | autsac_stagger | CI, 752c581 |
-| Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | autsac_sampler | CI, 752c581 |
-| Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | autsac_stage switches | CI, 752c581 |
-| Code past the end of the ramp (saturation) | 1023 | 1023 | every corner | autsac_channel | CI, 752c581 |
+| Input noise, stretch (noise) | at most 400 uV | 814.6 uV, missed | ss_hot | schematic, autsac_stage, estimate from .noise plus kT/C | CI, edcafaa |
+| Decision delay, stretch (delay_fast) | at most 20 ns | 37.09 ns, missed | fs_hot | schematic, autsac_channel | CI, edcafaa |
+| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | -1 | tt, ff_hot | schematic, autsac_channel with the logic | CI, edcafaa |
+| Held input below vdd, full ramp (held_margin) | at least 100 mV | 148.6 mV | ff_hot | schematic, autsac_channel with the logic | CI, edcafaa |
+| Release margin (release_margin) | at least 1.2 | 1.75 | ss_hot | schematic, autsac_channel with the logic | CI, edcafaa |
+| Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.46 ns | ss_cold | schematic, autsac_latch | CI, edcafaa |
+| Stage gains (stage_gain1 to 3) | at least 5 | 5.32, 5.32, 7.08 | ff_hot, ff_hot, ss_hot | schematic, autsac_chain | CI, edcafaa |
+| Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply) | at least 5 | 5.19, 5.18, 7.16 | ff_hot at 1.62 V | schematic, autsac_chain | CI, edcafaa |
+| vdd minus g1p peak (g1p_margin) | at least 100 mV | 112.7 mV | fs_hot | schematic, autsac_chain | CI, edcafaa |
+| vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply) | at least 100 mV | 149.7 mV | ff_hot at 1.62 V | schematic, autsac_chain | CI, edcafaa |
+| Tail headroom (tail_headroom) | at least 100 mV | 136.7 mV | ss_cold | schematic, autsac_stage | CI, edcafaa |
+| Tail headroom, 10 mismatch samples (tail_headroom_samples) | at least 100 mV | 122.5 mV | ss_cold sample 1 | schematic, autsac_stage | CI, edcafaa |
+| Diode-load current sigma over mean, 10 samples (diode_current_spread) | at most 0.1 | 0.055 | ss_cold | schematic, autsac_stage | CI, edcafaa |
+| Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 402.2 mV | ff_cold | schematic, autsac_stage | CI, edcafaa |
+| The same at 1.62 V and at 1.98 V (az_switch_overdrive_ff_low_supply, _ss_high_supply) | at least 150 mV | 356.0 mV, 469.8 mV | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stage | CI, edcafaa |
+| Default delay over release tau (stagger_default) | at least 5 | 5.49 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
+| The same, 10 mismatch samples (stagger_default_samples) | at least 5 | 5.48 | ss_hot sample 2 | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
+| The same at 1.62 V and at 1.98 V (stagger_default_ff_low_supply, _ss_high_supply) | at least 5 | 5.78, 5.87 | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
+| TZ3 shift at 1.62 V and at 1.98 V (tz3_shift_ff_low_supply, _ss_high_supply) | 15 to 25 mV | 18.0 mV, 22.6 mV | ff_hot at 1.62 V, ss_cold at 1.98 V | schematic, autsac_channel | CI, edcafaa |
+| Switch off to TSTEP edge (tstep_after_switch) | positive | 0.31 ns | ff_cold | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
+| That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.018 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
+| Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | schematic, autsac_sampler | CI, edcafaa |
+| Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | schematic, autsac_stage switches | CI, edcafaa |
+| Code past the end of the ramp (saturation) | 1023 | 1023 | every corner | schematic, autsac_channel with the logic | CI, edcafaa |
+| Design rules of the drawn chain (chain.toml drc) | no error | none, Magic and KLayout |  | layout, autsac_chain | CI, edcafaa |
+| Layout against schematic (chain.toml lvs) | match | match |  | layout, autsac_chain | CI, edcafaa |
+| Stage gains on the chain alone (chain.toml stage_gain1 to 3) | at least 5 | 3.84 and 3.60, missed; 5.88 | ff_hot, ff_hot, ss_hot | extracted autsac_chain | CI, edcafaa |
+| Test-step shift on the chain alone (chain.toml tstep_shift) | 15 to 25 mV | 18.2 to 22.6 mV | ff_cold, ss_hot | extracted autsac_chain | CI, edcafaa |
 
 ![Residual offset of each mismatch sample](doc/offset.png)
 ![Release delay over the release time constant](doc/stagger.png)
 
 The plots are drawn from the same run by `make plots` (`doc/plots.py`).
 
-Every figure is from the schematic (transistors with estimated wire loads), none yet from an extracted
-layout or the model. Open rows and parts not built yet are listed in `signoff/pending`, which CI
+The channel's figures are from the schematic, the chain configuration's from the drawn chain and its
+extraction, and none yet from the model. Open rows and parts not built yet are listed in `signoff/pending`, which CI
 prints. The crossings of the specification's ranges that no row runs are in Corners and crossings (Results), from
 `make crossings`.
 
@@ -101,7 +116,7 @@ the gain chain's layout with Magic (`make layout`, into `build/layout/`).
 | Command | What it does |
 |---|---|
 | `make run` | converts three inputs at the typical corner (ideal codes 100.3, 500.6 and 900.4), each in a window of 32 counts around it, printing each code and its error in LSB, then one past the end of the range (1040.4), whose code must saturate at 1023 |
-| `make test` | runs the measurement tests and then `signoff run` whole on each configuration in `signoff/` (`autsac.toml` for the channel, `chain.toml` for the drawn chain), and prints `signoff/pending` |
+| `make test` | runs the measurement tests on one core beside `signoff run` whole on each configuration in `signoff/` (`autsac.toml` for the channel, `chain.toml` for the drawn chain), and prints `signoff/pending` |
 
 `make bench BENCH=delay CORNER=ss_hot` runs one bench at one corner while designing, and
 `make fullramp CORNER=tt` converts one input near code 1000 both in a window and over the whole ramp,
@@ -124,5 +139,5 @@ runs `make test`.
 | `benches/` | ngspice decks named after the figures they print, the testbench parts that they share (`channel_tb.spice`, `reading_tb.spice`, `reading_control.spice`), the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
 | `signoff/` | the locked limits (`autsac.limits.toml`, copied by `make lock`), the configurations `autsac.toml` and `chain.toml`, and `pending` |
 | `tests/` | tests of the measurement scripts and of the flow's figures, with their synthetic inputs in `tests/cases/`, and the planted faults in `tests/faults/`, each a patch whose first lines say that it is a deliberate test bug |
-| `doc/` | the design review table, the design failures, the CPU time of each bench, the corners and crossings, and the plots with `plots.py` and `layout_png.py`, which draw them |
+| `doc/` | the datasheet, the production test of the auto-zero cancellation, the design review table, the design failures, the CPU time of each bench, the corners and crossings, and the plots with `plots.py` and `layout_png.py`, which draw them |
 | `build/` | written by make and signoff and never committed: the compiled control logic, the layout and its extraction, the flow's run, the stamp of the Python install and the last sign-off run |
