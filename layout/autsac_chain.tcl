@@ -295,6 +295,22 @@ proc channel_rows {ch y0 rows} {
     return [expr {$y - $y0}]
 }
 
+# Vertical drops of one layer from their devices to their tracks, each ending on a via of half-size
+# vh onto the track; returns their segments for the collision check.
+proc drops {recs layer w via vh} {
+    global TY
+    set segs {}
+    foreach rec $recs {
+        lassign $rec x yf n ch who
+        set yt $TY($ch,$n)
+        set ya [expr {$yf < $yt ? $yt + 0.2 : $yt - 0.2}]
+        R $layer [expr {$x - $w / 2}] $yf [expr {$x + $w / 2}] $ya
+        R $via [expr {$x - $vh}] [expr {$yt - $vh}] [expr {$x + $vh}] [expr {$yt + $vh}]
+        lappend segs [list $x [expr {min($yf, $ya)}] [expr {max($yf, $ya)}] $n $who]
+    }
+    return $segs
+}
+
 proc draw_channels {} {
     global M2 M4 W2 W4 TW TY
     # spans: every drop and line of the net in that channel, and of its twin for a differential pair
@@ -308,23 +324,9 @@ proc draw_channels {} {
         }
     }
     foreach key [array names ::TOLEFT] { set X1($key) $::TOLEFT($key) }
-    set SEG2 {}; set SEG4 {}; set SEG3 {}
-    foreach rec $M2 {
-        lassign $rec x yf n ch who
-        set yt $TY($ch,$n)
-        set ya [expr {$yf < $yt ? $yt + 0.2 : $yt - 0.2}]
-        R metal2 [expr {$x - $W2 / 2}] $yf [expr {$x + $W2 / 2}] $ya
-        R via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
-        lappend SEG2 [list $x [expr {min($yf, $ya)}] [expr {max($yf, $ya)}] $n $who]
-    }
-    foreach rec $M4 {
-        lassign $rec x yf n ch who
-        set yt $TY($ch,$n)
-        set ya [expr {$yf < $yt ? $yt + 0.2 : $yt - 0.2}]
-        R metal4 [expr {$x - $W4 / 2}] $yf [expr {$x + $W4 / 2}] $ya
-        R via3 [expr {$x - 0.16}] [expr {$yt - 0.16}] [expr {$x + 0.16}] [expr {$yt + 0.16}]
-        lappend SEG4 [list $x [expr {min($yf, $ya)}] [expr {max($yf, $ya)}] $n $who]
-    }
+    set SEG2 [drops $M2 metal2 $W2 via2 0.14]
+    set SEG4 [drops $M4 metal4 $W4 via3 0.16]
+    set SEG3 {}
     foreach key [array names X1] {
         lassign [split $key ,] ch n
         set y $TY($key)
