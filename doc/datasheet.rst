@@ -388,4 +388,4 @@ Open
 The specification's parts that this datasheet lacks are in the pending list that CI prints: the
 error model with its curves of residual offset against delay code and its full-ramp INL and DNL, the
 model's versions of the array figures above, and the extracted rows of the drawn chain, whose wiring
-misses the decision delay and the stage gains.
+misses the decision delay, the default stagger and the stage gains.

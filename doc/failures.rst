@@ -341,6 +341,12 @@ the stage gains on it at every corner: 3.84 to 4.47 for stage 1 and 3.60 to 4.20
 5. These runs are ``make drawn`` (``signoff sim benches/drawn.toml``) and ``signoff run
 signoff/chain.toml`` on the files of commit 8a20206.
 
+The same runs at every corner, on the files of commit 8ce5af8 (the same layout, with the delay
+bench's trials of 16 clocks), gave a decision delay of 45.72 ns (ff_cold) to 54.52 ns (ss_hot)
+against 40 and a default stagger of 3.27 (ff_cold) to 3.66 (ss_hot) release tau against 5, while
+tz_ratio held at 0.44 to 2.19 % and tz3_shift at 18.3 to 22.7 mV, at every corner and at the
+crossings of supply.
+
 About half of the coupling between the two outputs of a stage comes from its clamps, each in a well
 of its own on one output: a Magic extraction of the same layout without them (not kept, outside the
 sign-off) read the output-to-output capacitance at 53 % of that with them, and the total on an output

@@ -33,14 +33,14 @@ budgets of the architecture, and last the rows of the drawn chain alone (`signof
 "Source" says what was simulated: the schematic (transistors, the gain chain without its drawn
 wiring), the extracted layout of the gain chain, the RTL, or the logic routed by OpenROAD. "CI,
 edcafaa" is the CI run of that commit (`.ci/run` on a clean clone with an empty HOME, 2026-12-25,
-last lines `SIGNOFF OPEN` for both configurations, 30 min 13 s on eight cores), and the design review
-table gives the figures of each bench. The corners are the specification's five and fs_hot (fs,
+last lines `SIGNOFF OPEN` for both configurations, 30 min 13 s on eight cores); the CI run of 8733f55
+printed the same figures in 27 min 56 s. The design review table gives the figures of each bench. The corners are the specification's five and fs_hot (fs,
 1.98 V, 105 C), a corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at a
 crossing of supply against process.
 
 The specification asks for the offset, TZ and delay rows on the extracted chain. The chain is drawn
-and matches its schematic, but its extraction misses the decision delay (53.76 ns at fs_hot against
-40, `make drawn` on 8a20206) and the stage gains, so the channel's rows above still come from the
+and matches its schematic, but its extraction misses the decision delay (54.52 ns at ss_hot against
+40, `make drawn` on 8ce5af8), the default stagger and the stage gains, so the channel's rows above still come from the
 schematic; the design failures (The drawn chain's wiring slows the stages) give the figures and
 `signoff/pending` the open rows.
 
