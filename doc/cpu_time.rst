@@ -306,4 +306,5 @@ Three changes were tried, each compared with the run before it on the same netli
 The measurement tests now run on one core beside the sign-off instead of before it, which takes about
 20 s off the serial part of CI. The CI run of 8733f55, the first with them there, took 27 min 56 s
 with 211.4 CPU minutes of user time in all, against 227.3 for edcafaa, and printed the same figures:
-the 2 minutes between the two runs are mostly the machine's spread, not a change of the benches.
+the 2 minutes between the two runs are mostly the machine's spread, not a change of the benches. The
+CI run of b43d8df took 26 min 44 s with 203.0 CPU minutes of user time, again with the same figures.

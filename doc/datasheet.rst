@@ -5,12 +5,13 @@ Autsac is the comparator channel of a 10-bit single-slope column ADC for a SKY13
 samples a pixel column onto MIM capacitors, compares it with a ramp that all columns share, and latches
 the count of a 50 MHz clock at which the ramp crosses the pixel level. Three auto-zeroed differential
 gain stages are released one after the other by delays that track their own settling, so the charge
-that each auto-zero switch injects is absorbed by the stage after it, and the residual offset stays
-within 3 mV untrimmed over 1.62 to 1.98 V and -40 to 105 C. A test mode shows on every die that this
-cancellation works.
+that each auto-zero switch injects is absorbed by the stage after it; the specification holds the
+residual offset within 3 mV untrimmed over 1.62 to 1.98 V and -40 to 105 C. A test mode shows on every
+die that this cancellation works.
 
-Every figure in this datasheet names its source: the schematic (transistors with estimated wire loads,
-the gain chain without its drawn wiring), the extracted layout of the gain chain, or a hand estimate.
+Every figure in this datasheet names its source: the schematic (transistors, the other blocks with
+estimated wire loads and the gain chain without any wiring), the extracted layout of the gain chain,
+the RTL or routed logic, or a hand estimate.
 The error model that the specification asks for is not built, so no figure here comes from it, and
 the curves and array figures that it should give are listed as open at the end.
 

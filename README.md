@@ -33,8 +33,8 @@ budgets of the architecture, and last the rows of the drawn chain alone (`signof
 "Source" says what was simulated: the schematic (transistors, the gain chain without its drawn
 wiring), the extracted layout of the gain chain, the RTL, or the logic routed by OpenROAD. "CI,
 edcafaa" is the CI run of that commit (`.ci/run` on a clean clone with an empty HOME, 2026-12-25,
-last lines `SIGNOFF OPEN` for both configurations, 30 min 13 s on eight cores); the CI run of 8733f55
-printed the same figures in 27 min 56 s. The design review table gives the figures of each bench. The corners are the specification's five and fs_hot (fs,
+last lines `SIGNOFF OPEN` for both configurations, 30 min 13 s on eight cores); the CI runs of 8733f55
+and b43d8df printed the same figures in 27 min 56 s and 26 min 44 s. The design review table gives the figures of each bench. The corners are the specification's five and fs_hot (fs,
 1.98 V, 105 C), a corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at a
 crossing of supply against process.
 
