@@ -28,8 +28,7 @@ build/layout/autsac_chain.gds: layout/autsac_chain.tcl
 
 # The control logic through the stock OpenROAD flow on sky130hd, with its slacks and violations
 flow:
-	mkdir -p build/flow
-	SIGNOFF_DIR=build/flow sh flow/run.sh
+	sh flow/run.sh
 
 # Python packages of the measurement scripts and plots
 # No pip cache is kept, so an empty or unwritable HOME is no hindrance.

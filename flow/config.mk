@@ -10,7 +10,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # Both ends of the channel's range: ss at 1.60 V and 100 C, ff at 1.95 V and -40 C, the kit's Liberty
 # corners nearest to 1.62 V, 105 C and 1.98 V, -40 C. The flow repairs setup at the slow one and hold at
-# the fast one.
+# the fast one. flow/run.sh reads these two files from here for its own timing report.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -4,22 +4,35 @@
 # violations; exits non-zero if the flow or a report fails.
 set -eu
 root=$(pwd)
-out=$(cd "${SIGNOFF_DIR:-build/flow}" 2>/dev/null && pwd || { mkdir -p build/flow && cd build/flow && pwd; })
+out="${SIGNOFF_DIR:-build/flow}"
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
 work="$out/orfs"
-lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 rm -rf "$work"
 
 # One thread, as it shares the machine with the simulations
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" AUTSAC_ROOT="$root" \
-        NUM_CORES=1 > "$out/flow.log" 2>&1; then
+orfs() {
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" AUTSAC_ROOT="$root" \
+        NUM_CORES=1 "$@"
+}
+
+# The Liberty files of the two corners, as flow/config.mk gives them to the flow
+liberty() { orfs -s "print-$1" | sed -n "s/^$1: //p"; }
+slow=$(liberty SLOW_LIB_FILES)
+fast=$(liberty FAST_LIB_FILES)
+if [ -z "$slow" ] || [ -z "$fast" ]; then
+    echo "flow/config.mk names no Liberty file for the slow or the fast corner" >&2
+    exit 1
+fi
+
+if ! orfs > "$out/flow.log" 2>&1; then
     tail -30 "$out/flow.log" >&2
     echo "the OpenROAD flow failed" >&2
     exit 1
 fi
 
 results="$work/results/sky130hd/autsac_ctrl/base"
-RESULTS="$results" SLOW_LIB="$lib/sky130_fd_sc_hd__ss_100C_1v60.lib" \
-    FAST_LIB="$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib" \
+RESULTS="$results" SLOW_LIB="$slow" FAST_LIB="$fast" \
     openroad -exit -no_init "$root/flow/report.tcl" > "$out/report.log" 2>&1 || {
     tail -30 "$out/report.log" >&2; echo "the timing report failed" >&2; exit 1; }
 grep -E '^corner ' "$out/report.log"
