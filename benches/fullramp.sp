@@ -20,6 +20,25 @@ vrampsrc ramp_src 0 pwl(0 {vref_v}
 rramp ramp_src vramp 1k
 cramp_line vramp 0 100f
 
+* Time-step pacing
+* The transient runs at a 0.5 ns print step, which also caps the time step, with a breakpoint every
+* 0.4 ns in the 4.8 ns after each strobe near a crossing (strobes 8 to 24 of the window and 990 to
+* 1010 of the full ramp), as the reading benches do after every strobe. Each source gives four
+* corners 0.4 ns apart a clock, and three of them 1.6 ns apart cover the 4.8 ns.
+.param win_pace={p1+1120n-0.25n+8*20n} full_pace={p2+1120n-0.25n+990*20n}
+vpacew0 pacew0 0 pulse(0 1 {win_pace} 0.4n 0.4n 0.4n 20n 17)
+vpacew1 pacew1 0 pulse(0 1 {win_pace+1.6n} 0.4n 0.4n 0.4n 20n 17)
+vpacew2 pacew2 0 pulse(0 1 {win_pace+3.2n} 0.4n 0.4n 0.4n 20n 17)
+vpacef0 pacef0 0 pulse(0 1 {full_pace} 0.4n 0.4n 0.4n 20n 21)
+vpacef1 pacef1 0 pulse(0 1 {full_pace+1.6n} 0.4n 0.4n 0.4n 20n 21)
+vpacef2 pacef2 0 pulse(0 1 {full_pace+3.2n} 0.4n 0.4n 0.4n 20n 21)
+rpacew0 pacew0 0 1k
+rpacew1 pacew1 0 1k
+rpacew2 pacew2 0 1k
+rpacef0 pacef0 0 1k
+rpacef1 pacef1 0 1k
+rpacef2 pacef2 0 1k
+
 * Tester pins, default delay code
 vdc2 dcode2 0 {vdd}
 vdc1 dcode1 0 0
@@ -33,7 +52,7 @@ alterparam ideal = $ideal
 reset
 save v(vdd) v(clk) v(en) v(dout) v(vramp) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
 + v(c1) v(c0) v(xdut.xchain.g2p) v(xdut.xchain.g2n) v(xdut.xchain.g3p) v(xdut.xchain.g3n)
-tran 0.2n 23560n
+tran 0.5n 23560n
 set wr_singlescale
 set wr_vecnames
 let vdd_v = v(vdd)[0]

@@ -1,5 +1,6 @@
 """Draws the datasheet plots from the run folders of a sign-off run (default build/signoff/autsac/spec)."""
 
+import csv
 import os
 import re
 import sys
@@ -8,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 
@@ -64,11 +66,63 @@ def offset(spec, out):
     fig.savefig(out)
 
 
+def model_table(spec, corner):
+    path = os.path.join(spec, "model", corner, "model.csv")
+    if not os.path.isfile(path):
+        raise SystemExit(f"{path}: no such file")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if len(rows) != 8:
+        raise SystemExit(f"{path}: {len(rows)} codes, not 8")
+    return rows
+
+
+def residual(spec, out):
+    fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for corner in CORNERS:
+        rows = model_table(spec, corner)
+        line, = axis.plot([int(row["code"]) for row in rows], [float(row["model_mv"]) for row in rows],
+                          label=corner)
+        measured = [(int(row["code"]), float(row["transistors_mv"])) for row in rows if row["transistors_mv"]]
+        axis.plot([code for code, _ in measured], [value for _, value in measured], linestyle="none",
+                  marker="o", color=line.get_color())
+    axis.set_yscale("symlog", linthresh=0.1)
+    axis.set_xlabel("delay code")
+    axis.set_ylabel("TZ1 shift (mV)")
+    axis.set_title("Test step on TZ1: model (lines), transistors (dots)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def linearity(spec, out):
+    fig, axes = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
+    for corner in ("tt", "ff_hot"):
+        path = os.path.join(spec, "model", corner, "linearity.txt")
+        if not os.path.isfile(path):
+            raise SystemExit(f"{path}: no such file")
+        table = np.loadtxt(path)
+        axes[0].plot(table[:, 0], table[:, 1], label=corner, linewidth=0.8)
+        axes[1].plot(table[:-1, 0], table[:-1, 2], label=corner, linewidth=0.8)
+    axes[0].set_ylabel("INL (LSB)")
+    axes[1].set_ylabel("DNL (LSB)")
+    axes[1].set_xlabel("code")
+    axes[0].set_title("Full-ramp linearity from the model")
+    axes[0].legend(fontsize=8)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def main():
     spec = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/autsac/spec"
     here = os.path.dirname(os.path.abspath(__file__))
     stagger(spec, os.path.join(here, "stagger.png"))
     offset(spec, os.path.join(here, "offset.png"))
+    residual(spec, os.path.join(here, "residual.png"))
+    linearity(spec, os.path.join(here, "linearity.png"))
 
 
 if __name__ == "__main__":
