@@ -308,3 +308,24 @@ The measurement tests now run on one core beside the sign-off instead of before 
 with 211.4 CPU minutes of user time in all, against 227.3 for edcafaa, and printed the same figures:
 the 2 minutes between the two runs are mostly the machine's spread, not a change of the benches. The
 CI run of b43d8df took 26 min 44 s with 203.0 CPU minutes of user time, again with the same figures.
+
+The error model
+---------------
+
+The model bench runs once a corner on one thread: its twelve block frames take about 78 s, the
+leakage and noise decks 2 s, and its four threshold readings of the channel about 81 s (24 s for each
+coarse and fine reading, 16 s for each fine pass alone), about 2 min 40 s in all. Its six runs took
+15.8 CPU minutes in the CI run of 0c73c22.
+
+The fullramp bench now runs at a 0.5 ns print step with breakpoints every 0.4 ns in the 4.8 ns after
+each strobe near its two crossings, strobes 8 to 24 of the window and 990 to 1010 of the full ramp,
+in place of a 0.2 ns step throughout. On the same netlists, four runs at once, it took 4 min 38 s
+against 6 min 14 s at tt and 4 min 43 s against 6 min 7 s at ff_hot, and gave the same codes, with
+held margins of 151.18 against 151.21 mV and 148.60 against 148.59 mV. The earlier trial that paced
+every strobe of the count phase was no faster (Measured times).
+
+The CI run of 0c73c22, the first with the model, took 33 min 33 s with 219.5 CPU minutes of user
+time. The specification's and the project's rows took 27 min 5 s, and the planted faults 5 min 55 s
+after them, because the new fault in the delay bank reran the stagger bench, about two minutes a run,
+at every corner. The fault now fails the default-stagger row at the fast corners and 1.62 V, whose
+short bench runs at two corners in under 30 s each.

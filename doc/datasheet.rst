@@ -11,9 +11,8 @@ die that this cancellation works.
 
 Every figure in this datasheet names its source: the schematic (transistors, the other blocks with
 estimated wire loads and the gain chain without any wiring), the extracted layout of the gain chain,
-the RTL or routed logic, or a hand estimate.
-The error model that the specification asks for is not built, so no figure here comes from it, and
-the curves and array figures that it should give are listed as open at the end.
+the error model (fed by block runs of the schematic at the same corner), the RTL or routed logic, or a
+hand estimate.
 
 Pins
 ----
@@ -105,7 +104,8 @@ The code is (VREF - VPIX) / 1 mV plus a systematic part. Strobe k samples the ra
 k, so even an ideal comparator reads the first count at or past the pixel level, 0 to 1 count high;
 the chain's lag, the part of the decision delay that is not the wait for a clock edge, adds less than
 one count. Codes therefore read about one count high: at the typical corner the ideal codes 100.3,
-500.6 and 900.4 read 101, 502 and 902, errors of +0.7, +1.4 and +1.6 counts (CI run of edcafaa).
+500.6 and 900.4 read 101, 502 and 902, errors of +0.7, +1.4 and +1.6 counts (CI runs of edcafaa and
+0c73c22).
 
 Test mode
 ---------
@@ -119,11 +119,10 @@ auto-zero cancellation.
 Figures
 -------
 
-Every value is the worst over the corners of its row, from the CI run of commit edcafaa (``.ci/run``
-on a clean clone with an empty HOME), except where a row says it is not built. The corners are the
-specification's five and fs_hot (fs, 1.98 V, 105 C); "at 1.62 V" or "at 1.98 V" marks a crossing
-of supply against process. The model row is not built; the noise and fast-delay rows are stretch
-rows, printed and missed.
+Every value is the worst over the corners of its row, from the CI run of commit 0c73c22 (``.ci/run``
+on a clean clone with an empty HOME). The corners are the specification's five and fs_hot (fs,
+1.98 V, 105 C); "at 1.62 V" or "at 1.98 V" marks a crossing of supply against process. The noise and
+fast-delay rows are stretch rows, printed and missed.
 
 .. list-table::
    :header-rows: 1
@@ -209,11 +208,11 @@ rows, printed and missed.
      - 0
      - 
      - routed autsac_ctrl, sky130hd
-   * - Model minus transistors (model)
+   * - Model minus transistors, TZ1 shift at codes 000, 010 and 100 (model)
      - within ±0.5 mV
-     - not built
-     - 
-     - 
+     - -0.30 mV
+     - ss_cold, code 000
+     - error model against the schematic, autsac_channel
    * - Input noise, stretch (noise)
      - at most 400 uV
      - 814.6 uV, missed
@@ -355,16 +354,81 @@ rows, printed and missed.
      - ff_cold, ss_hot
      - extracted autsac_chain
 
+Figures of the error model
+--------------------------
+
+The error model (described in the error model document) prints these at every corner beside its row,
+from the same CI run. They bind nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Value
+     - Corner
+     - Source
+   * - TZ1 shift at code 000
+     - 2.19 to 3.83 mV (transistors 2.4 to 3.8 mV)
+     - ff_cold, ss_hot
+     - model; readings of autsac_channel
+   * - TZ1 shift at code 001
+     - 0.23 to 0.32 mV
+     - fs_hot, ss_hot
+     - model
+   * - TZ1 shift at code 100
+     - under 0.001 mV
+     - every corner
+     - model
+   * - TZ3 shift
+     - 18.03 to 22.65 mV
+     - ff_hot, ss_hot
+     - model
+   * - Full-ramp INL
+     - 0.07 LSB
+     - ss_cold
+     - model
+   * - Full-ramp DNL
+     - under 0.001 LSB
+     - every corner
+     - model
+   * - Droop of the held inputs over a whole ramp, upper bound
+     - 0.55 mV (0.49 mV at ff_hot)
+     - fs_hot
+     - model, from the leakage bench's worst current
+   * - Input noise, estimate from .noise plus kT/C
+     - 829 uV
+     - ff_hot
+     - model, with the noise bench's stage noise
+
+The INL comes from the sampler's on-resistance, which varies with the level, so the ramp lags at
+ss_cold by up to 0.07 LSB more in mid-range than at its ends. The model leaves out the ramp
+generator and the clock, which the array supplies, and every effect that moves with the code by
+less than its droop. The droop is an upper bound: it takes the worst current into a held input, at
+the highest level that a full ramp holds it, for every held input over the whole 20.48 us, and
+above 0.5 mV at fs_hot it exceeds the architecture's budget for droop, which is set at ff_hot. The
+full-ramp rows (fullramp_agreement, held_margin) show a full ramp at tt and ff_hot on transistors.
+
 Curves
 ------
 
 .. image:: offset.png
 
-Residual offset of each fixed-seed mismatch sample at every corner (schematic, CI run of edcafaa).
+Histogram of the residual offset of the 30 fixed-seed mismatch samples at each corner (schematic, CI
+run of 0c73c22).
 
 .. image:: stagger.png
 
-Release delay over the release time constant at every corner and code (schematic, CI run of edcafaa).
+Release delay over the release time constant at every corner and code (schematic, CI run of 0c73c22).
+
+.. image:: residual.png
+
+The test step's shift on TZ1 against the delay code, from the model (lines) and from the channel's
+readings (dots), at every corner (CI run of 0c73c22). The readings move in steps of 0.1 mV.
+
+.. image:: linearity.png
+
+Full-ramp INL and DNL from the model at tt, ss_cold and ff_hot (CI run of 0c73c22).
 
 .. image:: layout.png
 
@@ -373,11 +437,12 @@ The drawn gain chain (``make layout-plot``).
 What the array asks of the channel
 ----------------------------------
 
-These are hand estimates from the channel's capacitors and timing, not from the error model:
+The ramp load comes from the error model (CI run of 0c73c22); the rest follows from the ramp's slope
+and the bias design:
 
-- Ramp loading: each column loads the ramp with Cpix (250 fF) in series with the rest of the stage-1
-  input (about 660 fF), about 180 fF, plus its bottom-plate wiring; 128 columns are about 23 pF. At
-  1 mV per 20 ns the ramp then carries about 1.2 uA.
+- Ramp loading: each column loads the ramp with Cpix in series with the rest of the stage-1 input,
+  Cpix (1 - alpha), 158.8 fF at ff_cold to 205.4 fF at ss_cold, plus its bottom-plate wiring; 128
+  columns are 20.3 to 26.3 pF. At 1 mV per 20 ns the ramp then carries up to 1.3 uA.
 - Ramp skew: a column whose ramp lags by t reads it later by t, an offset of t x 0.05 mV/ns, so 10 ns
   of skew along the line is 0.5 mV, a sixth of the offset limit.
 - Clock skew: a clock edge late by t samples the ramp t later, the same 0.05 mV/ns.
@@ -386,7 +451,6 @@ These are hand estimates from the channel's capacitors and timing, not from the 
 Open
 ----
 
-The specification's parts that this datasheet lacks are in the pending list that CI prints: the
-error model with its curves of residual offset against delay code and its full-ramp INL and DNL, the
-model's versions of the array figures above, and the extracted rows of the drawn chain, whose wiring
-misses the decision delay, the default stagger and the stage gains.
+The specification's part that this datasheet lacks is in the pending list that CI prints: the
+extracted rows of the drawn chain, whose wiring misses the decision delay, the default stagger and
+the stage gains, so the channel's figures above come from the schematic.

@@ -129,7 +129,8 @@ Findings of the review
      - The latch strobes only while ``en`` is high, and ``en`` rises at the end of the preset phase.
      - logic: the self-checking bench flags ``en`` high during auto-zero, release or preset, and reports
        0 failures.
-     - Met for the logic. The model row that would show the residue is not built, listed.
+     - Met for the logic. The channel's TZ1 readings at code 100 are 0.0 mV at every corner, as the
+       model, which leaves kickback out, predicts (under 0.001 mV; model row, CI run of 0c73c22).
    * - R8
      - The delay reading takes a threshold with lag and a coarse phase, and reads 1 to 5 ns short.
      - medium
@@ -141,10 +142,12 @@ Findings of the review
    * - R9
      - A single-tau model cannot hold 0.5 mV at code 0.
      - medium
-     - The model is to use each stage's simulated release step response and the delay cell's t_d per
-       code.
-     - None yet.
-     - Open, the model is not built, listed.
+     - The model uses stage 1's simulated release response with stage 2 in auto-zero, the response
+       with stages 1 and 2 released and stage 3 in auto-zero, gains from a slow sweep, and each code's
+       release times, all from block runs at the same corner (Error model).
+     - model: model minus transistors -0.30 mV at ss_cold, code 000, worst over every corner and the
+       codes 000, 010 and 100 (CI run of 0c73c22).
+     - Met.
    * - R10
      - If TSTEP falls before the stage-1 switch is off, stage 1 cancels the step itself and tz_ratio
        passes falsely.

@@ -440,3 +440,45 @@ less capacitance per unit of gm. Not tried yet: clamps in the loads' own well
 (their body on vdd instead of on an output, which removes two wells from each output), coupling
 capacitors whose bottom plates sit over the stage that drives them rather than the one they feed,
 and diode loads of a shorter channel.
+
+The first error model missed the residue at code 0
+--------------------------------------------------
+
+The model's row holds it within 0.5 mV of the channel's TZ1 readings at codes 000, 010 and 100. At
+code 000 the channel reads a TZ1 shift of 3.1 mV at tt, and the first cuts of the model fell well
+short of it. Each was run at tt on the channel's schematic with ``signoff sim`` of a trial
+configuration, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Model
+     - TZ1 shift at code 000, tt
+     - Cause
+   * - Stage 1's and stage 2's settled fractions multiplied, stage 2's read from a 0.25 fF probe
+       capacitor that stepped its input once it was released
+     - 0.44 mV
+     - the probe's charge first sat on the stage-1 output, which is a high-impedance node behind Cc,
+       and left it as stage 1 pulled it back, so stage 2 saw a spike that settled far faster than any
+       input that reaches it through Cc
+   * - The error held by stage 2 taken as a step at TZ2, stage 2's response taken as stage 1's
+     - 4.34 mV
+     - nine tenths of the residue is the part of stage 1's response that arrives after TZ2, and it
+       arrives faster than stage 1's response in auto-zero, because the stage-2 input then floats
+       and no longer loads stage 1 through Cc
+   * - That late part taken from a run with stages 1 and 2 released (frame 9), gains from the test
+       step on TZ3
+     - 2.57 mV
+     - the step on TZ3 drives stage 2 with about 30 mV, where its gain is 9.1 against 7.8 near
+       balance, and the residue at the stage-3 input was referred to the pixel by those gains
+   * - The same with the gains from a slow sweep through balance (the model now)
+     - 2.88 mV
+     - 
+
+A run of the whole sequence on the block runs' circuit at code 000, settled after the ramp came back
+from VREF, left 28.3 mV on the stage-3 input, 3.19 mV at the pixel by the sweep's gains, so the model's
+remaining shortfall of about 0.2 mV lies in its treatment of the late part, not in the readings.
+The block runs first drove bpp through 1 kohm alone. With the sampler in place, which holds bpp on the
+pixel through its switch until TZ3 as in the channel, the test step's first jump on g1 and its
+settling are the channel's own.

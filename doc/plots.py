@@ -50,17 +50,19 @@ def stagger(spec, out):
 def offset(spec, out):
     fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     folder = os.path.join(spec, "offset")
-    for position, corner in enumerate(CORNERS):
+    bins = np.arange(-1.0, 1.0001, 0.1)
+    for corner in CORNERS:
         runs = sorted(name for name in os.listdir(folder) if name.startswith(corner + "_sample_"))
         if not runs:
             raise SystemExit(f"{folder}: no samples at {corner}")
         values = [figures(os.path.join(folder, run, "post.log"), "vos_mv")[0] for run in runs]
-        axis.plot([position] * len(values), values, linestyle="none", marker="_", markersize=12)
-    axis.axhline(3, color="grey", linestyle="--", linewidth=1)
-    axis.axhline(-3, color="grey", linestyle="--", linewidth=1)
-    axis.set_xticks(range(len(CORNERS)), CORNERS)
-    axis.set_ylabel("residual offset (mV)")
-    axis.set_title("Offset of each mismatch sample")
+        if min(values) < bins[0] or max(values) > bins[-1]:
+            raise SystemExit(f"{folder}: a sample at {corner} lies outside the histogram")
+        axis.hist(values, bins=bins, histtype="step", linewidth=1.2, label=f"{corner} ({len(values)})")
+    axis.set_xlabel("residual offset (mV)")
+    axis.set_ylabel("samples")
+    axis.set_title("Offset of the fixed-seed mismatch samples")
+    axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
@@ -98,7 +100,7 @@ def residual(spec, out):
 
 def linearity(spec, out):
     fig, axes = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
-    for corner in ("tt", "ff_hot"):
+    for corner in ("tt", "ss_cold", "ff_hot"):
         path = os.path.join(spec, "model", corner, "linearity.txt")
         if not os.path.isfile(path):
             raise SystemExit(f"{path}: no such file")

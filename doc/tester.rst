@@ -8,10 +8,10 @@ released (TZ3), where nothing absorbs it and it serves as the reference. The spe
 rows are the TZ1 shift at most 10 % of the TZ3 shift, and the TZ3 shift in 15 to 25 mV.
 
 The figures below come from the sign-off's corner runs on the schematic (``tztest`` and ``stagger``
-benches, CI run of 752c581) and from one mismatch run of the test readings, ten fixed-seed samples at
-ss_hot (``signoff sim signoff/autsac.toml tztest --corner ss_hot --samples 10`` on the files of commit
-9c7ef4a, outside CI). The error model that would predict the TZ1 residual at each delay code is not
-built; it is open in the pending list, and the limit that depends on it is marked so.
+benches, CI run of 752c581; ``model`` bench, CI run of 0c73c22) and from one mismatch run of the test
+readings, ten fixed-seed samples at ss_hot (``signoff sim signoff/autsac.toml tztest --corner ss_hot
+--samples 10`` on the files of commit 9c7ef4a, outside CI). The code-000 reading was not run with
+mismatch.
 
 Pins and modes
 --------------
@@ -90,14 +90,19 @@ Limits
      - \|S1\| at most 0.1 x S3 - 0.9 mV
      - 0 % at every corner: S1 is below the 0.1 mV step of the fine reading. Ten samples at ss_hot:
        S1 of 0 to 0.1 mV, 0 to 0.44 %
-   * - S1(000) over S3
+   * - S1(000)
      - none
-     - at least 10 %, to be set from the model
-     - not simulated: with the release response taken as one time constant (Autsac architecture,
-       Blocks and files), a share of about e^-1, 37 %, of the step reaches stage 2 after its release
+     - at least 0.1 x S3 - 0.9 mV
+     - 2.4 mV (ff_cold, 13.3 % of S3) to 3.8 mV (ss_hot, 16.8 %) on the channel; the error model
+       gives 2.19 to 3.83 mV, 12.2 to 16.9 %, within 0.30 mV of the channel at every corner
 
 The S1(000) reading proves that the test works on that die: a TSTEP driver or Ct that failed would
-give S1 = 0 and pass the limit at DCODE 100 for the wrong reason, while S3 would then fail too. A die
+give S1 = 0 and pass the limit at DCODE 100 for the wrong reason, while S3 would then fail too. At
+code 000 stage 2 is released about one release time constant after the step, so about a fifth of
+stage 1's response reaches it afterwards, and stage 3, released as soon again, cancels only part of
+that; the model traces the 12 to 17 % that remain (Error model, Residue of the test step). A limit of 0.1 x S3 less
+the guard band passes the lowest corner with 1.5 mV to spare and fails a step that never reached the
+chain. A die
 whose \|S1\| at 100 exceeds its limit has a stagger too short for its own stages, or a stage-1 switch or
 stage whose step differs from its twin's; a die whose S3 is out of its window has a wrong Ct, TSTEP
 swing or chain gain.

@@ -27,16 +27,18 @@ mismatch to Cramp (whose bottom plate sits on VREF) adds no gain error.
 
 ## Results
 
-The value is the worst over the corners of each row. The first fifteen rows are the specification's,
-the next three its row not built yet and its stretch rows, then come the project's own rows for the
-budgets of the architecture, and last the rows of the drawn chain alone (`signoff/chain.toml`).
-"Source" says what was simulated: the schematic (transistors, the gain chain without its drawn
-wiring), the extracted layout of the gain chain, the RTL, or the logic routed by OpenROAD. "CI,
-edcafaa" is the CI run of that commit (`.ci/run` on a clean clone with an empty HOME, 2026-12-25,
-last lines `SIGNOFF OPEN` for both configurations, 30 min 13 s on eight cores); the CI runs of 8733f55
-and b43d8df printed the same figures in 27 min 56 s and 26 min 44 s. The design review table gives the figures of each bench. The corners are the specification's five and fs_hot (fs,
-1.98 V, 105 C), a corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at a
-crossing of supply against process.
+The value is the worst over the corners of each row. The first sixteen rows are the specification's,
+the next two its stretch rows, then come the project's own rows for the budgets of the architecture,
+and last the rows of the drawn chain alone (`signoff/chain.toml`). "Source" says what was simulated:
+the schematic (transistors, the gain chain without its drawn wiring), the extracted layout of the gain
+chain, the error model, the RTL, or the logic routed by OpenROAD. "CI, 0c73c22" is the CI run of that
+commit (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, last lines `SIGNOFF PASS` for the
+channel's configuration and `SIGNOFF OPEN` for the chain's, 33 min 33 s on eight cores, of which 5 min
+55 s went to a planted fault that has since been aimed at a shorter bench). Every figure that the CI
+runs of edcafaa, 8733f55 and b43d8df also printed was the same there. The design review table gives
+the figures of each bench. The corners are the specification's five and fs_hot (fs, 1.98 V, 105 C), a
+corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at a crossing of supply
+against process.
 
 The specification asks for the offset, TZ and delay rows on the extracted chain. The chain is drawn
 and matches its schematic, but its extraction misses the decision delay (54.52 ns at ss_hot against
@@ -46,58 +48,63 @@ schematic; the design failures (The drawn chain's wiring slows the stages) give 
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Residual offset, \|mean\| + 3 sigma (offset) | within ±3 mV | -0.66 mV | ff_hot, 30 samples | schematic, autsac_channel | CI, edcafaa |
-| Offset change over 1.62 to 1.98 V (psrr) | within ±0.5 mV | -0.1 mV | tt sample 1 | schematic, autsac_channel | CI, edcafaa |
-| Offset change over -40 to 105 C (tempdrift) | within ±1 mV | 0.2 mV | ff_hot sample 4 | schematic, autsac_channel | CI, edcafaa |
-| TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0 % | every corner | schematic, autsac_channel | CI, edcafaa |
-| TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 22.6 mV | ff_hot, ss_cold | schematic, autsac_channel | CI, edcafaa |
-| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 37.09 ns | fs_hot | schematic, autsac_channel | CI, edcafaa |
-| Code error at three inputs (code) | within ±6 LSB | 1.7 LSB | ss_hot | schematic, autsac_channel with the logic | CI, edcafaa |
-| Code error at typical (code_tt) | within ±6 LSB | 1.6 LSB | tt | schematic, autsac_channel with the logic | CI, edcafaa |
-| Supply current (supply) | at most 60 uA | 36.84 uA | tt | schematic, autsac_channel | CI, edcafaa |
-| Auto-zero loop phase margin (stability) | at least 60 deg | 95.7 deg | tt | schematic, autsac_stage | CI, edcafaa |
-| Control-logic bench failures (logic_bench) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, edcafaa |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, edcafaa |
-| Setup slack of the logic (flow_setup) | at least 0 ns | 3.932 ns | ss 1.60 V 100 C and ff 1.95 V -40 C, 5 % derate | routed autsac_ctrl, sky130hd | CI, edcafaa |
-| Hold slack of the logic (flow_hold) | at least 0 ns | 0.097 ns | the same | routed autsac_ctrl, sky130hd | CI, edcafaa |
-| Routing and antenna violations (flow_route) | 0 | 0 |  | routed autsac_ctrl, sky130hd | CI, edcafaa |
-| Model minus transistors (model) | within ±0.5 mV | not built |  |  |  |
-| Input noise, stretch (noise) | at most 400 uV | 814.6 uV, missed | ss_hot | schematic, autsac_stage, estimate from .noise plus kT/C | CI, edcafaa |
-| Decision delay, stretch (delay_fast) | at most 20 ns | 37.09 ns, missed | fs_hot | schematic, autsac_channel | CI, edcafaa |
-| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | -1 | tt, ff_hot | schematic, autsac_channel with the logic | CI, edcafaa |
-| Held input below vdd, full ramp (held_margin) | at least 100 mV | 148.6 mV | ff_hot | schematic, autsac_channel with the logic | CI, edcafaa |
-| Release margin (release_margin) | at least 1.2 | 1.75 | ss_hot | schematic, autsac_channel with the logic | CI, edcafaa |
-| Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.46 ns | ss_cold | schematic, autsac_latch | CI, edcafaa |
-| Stage gains (stage_gain1 to 3) | at least 5 | 5.32, 5.32, 7.08 | ff_hot, ff_hot, ss_hot | schematic, autsac_chain | CI, edcafaa |
-| Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply) | at least 5 | 5.19, 5.18, 7.16 | ff_hot at 1.62 V | schematic, autsac_chain | CI, edcafaa |
-| vdd minus g1p peak (g1p_margin) | at least 100 mV | 112.7 mV | fs_hot | schematic, autsac_chain | CI, edcafaa |
-| vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply) | at least 100 mV | 149.7 mV | ff_hot at 1.62 V | schematic, autsac_chain | CI, edcafaa |
-| Tail headroom (tail_headroom) | at least 100 mV | 136.7 mV | ss_cold | schematic, autsac_stage | CI, edcafaa |
-| Tail headroom, 10 mismatch samples (tail_headroom_samples) | at least 100 mV | 122.5 mV | ss_cold sample 1 | schematic, autsac_stage | CI, edcafaa |
-| Diode-load current sigma over mean, 10 samples (diode_current_spread) | at most 0.1 | 0.055 | ss_cold | schematic, autsac_stage | CI, edcafaa |
-| Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 402.2 mV | ff_cold | schematic, autsac_stage | CI, edcafaa |
-| The same at 1.62 V and at 1.98 V (az_switch_overdrive_ff_low_supply, _ss_high_supply) | at least 150 mV | 356.0 mV, 469.8 mV | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stage | CI, edcafaa |
-| Default delay over release tau (stagger_default) | at least 5 | 5.49 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
-| The same, 10 mismatch samples (stagger_default_samples) | at least 5 | 5.48 | ss_hot sample 2 | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
-| The same at 1.62 V and at 1.98 V (stagger_default_ff_low_supply, _ss_high_supply) | at least 5 | 5.78, 5.87 | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
-| TZ3 shift at 1.62 V and at 1.98 V (tz3_shift_ff_low_supply, _ss_high_supply) | 15 to 25 mV | 18.0 mV, 22.6 mV | ff_hot at 1.62 V, ss_cold at 1.98 V | schematic, autsac_channel | CI, edcafaa |
-| Switch off to TSTEP edge (tstep_after_switch) | positive | 0.31 ns | ff_cold | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
-| That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.018 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, edcafaa |
-| Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | schematic, autsac_sampler | CI, edcafaa |
-| Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | schematic, autsac_stage switches | CI, edcafaa |
-| Code past the end of the ramp (saturation) | 1023 | 1023 | every corner | schematic, autsac_channel with the logic | CI, edcafaa |
-| Design rules of the drawn chain (chain.toml drc) | no error | none, Magic and KLayout |  | layout, autsac_chain | CI, edcafaa |
-| Layout against schematic (chain.toml lvs) | match | match |  | layout, autsac_chain | CI, edcafaa |
-| Stage gains on the chain alone (chain.toml stage_gain1 to 3) | at least 5 | 3.84 and 3.60, missed; 5.88 | ff_hot, ff_hot, ss_hot | extracted autsac_chain | CI, edcafaa |
-| Test-step shift on the chain alone (chain.toml tstep_shift) | 15 to 25 mV | 18.2 to 22.6 mV | ff_cold, ss_hot | extracted autsac_chain | CI, edcafaa |
+| Residual offset, \|mean\| + 3 sigma (offset) | within ±3 mV | -0.66 mV | ff_hot, 30 samples | schematic, autsac_channel | CI, 0c73c22 |
+| Offset change over 1.62 to 1.98 V (psrr) | within ±0.5 mV | -0.1 mV | tt sample 1 | schematic, autsac_channel | CI, 0c73c22 |
+| Offset change over -40 to 105 C (tempdrift) | within ±1 mV | 0.2 mV | ff_hot sample 4 | schematic, autsac_channel | CI, 0c73c22 |
+| TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0 % | every corner | schematic, autsac_channel | CI, 0c73c22 |
+| TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 22.6 mV | ff_hot, ss_cold | schematic, autsac_channel | CI, 0c73c22 |
+| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 37.09 ns | fs_hot | schematic, autsac_channel | CI, 0c73c22 |
+| Code error at three inputs (code) | within ±6 LSB | 1.7 LSB | ss_hot | schematic, autsac_channel with the logic | CI, 0c73c22 |
+| Code error at typical (code_tt) | within ±6 LSB | 1.6 LSB | tt | schematic, autsac_channel with the logic | CI, 0c73c22 |
+| Supply current (supply) | at most 60 uA | 36.84 uA | tt | schematic, autsac_channel | CI, 0c73c22 |
+| Auto-zero loop phase margin (stability) | at least 60 deg | 95.7 deg | tt | schematic, autsac_stage | CI, 0c73c22 |
+| Control-logic bench failures (logic_bench) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, 0c73c22 |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, 0c73c22 |
+| Setup slack of the logic (flow_setup) | at least 0 ns | 3.932 ns | ss 1.60 V 100 C and ff 1.95 V -40 C, 5 % derate | routed autsac_ctrl, sky130hd | CI, 0c73c22 |
+| Hold slack of the logic (flow_hold) | at least 0 ns | 0.097 ns | the same | routed autsac_ctrl, sky130hd | CI, 0c73c22 |
+| Routing and antenna violations (flow_route) | 0 | 0 |  | routed autsac_ctrl, sky130hd | CI, 0c73c22 |
+| Model minus transistors, TZ1 shift at codes 000, 010, 100 (model) | within ±0.5 mV | -0.30 mV | ss_cold, code 000 | error model against the schematic, autsac_channel | CI, 0c73c22 |
+| Input noise, stretch (noise) | at most 400 uV | 814.6 uV, missed | ss_hot | schematic, autsac_stage, estimate from .noise plus kT/C | CI, 0c73c22 |
+| Decision delay, stretch (delay_fast) | at most 20 ns | 37.09 ns, missed | fs_hot | schematic, autsac_channel | CI, 0c73c22 |
+| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | -1 | tt, ff_hot | schematic, autsac_channel with the logic | CI, 0c73c22 |
+| Held input below vdd, full ramp (held_margin) | at least 100 mV | 148.6 mV | ff_hot | schematic, autsac_channel with the logic | CI, 0c73c22 |
+| Release margin (release_margin) | at least 1.2 | 1.75 | ss_hot | schematic, autsac_channel with the logic | CI, 0c73c22 |
+| Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.46 ns | ss_cold | schematic, autsac_latch | CI, 0c73c22 |
+| Stage gains (stage_gain1 to 3) | at least 5 | 5.32, 5.32, 7.08 | ff_hot, ff_hot, ss_hot | schematic, autsac_chain | CI, 0c73c22 |
+| Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply) | at least 5 | 5.19, 5.18, 7.16 | ff_hot at 1.62 V | schematic, autsac_chain | CI, 0c73c22 |
+| vdd minus g1p peak (g1p_margin) | at least 100 mV | 112.7 mV | fs_hot | schematic, autsac_chain | CI, 0c73c22 |
+| vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply) | at least 100 mV | 149.7 mV | ff_hot at 1.62 V | schematic, autsac_chain | CI, 0c73c22 |
+| Tail headroom (tail_headroom) | at least 100 mV | 136.7 mV | ss_cold | schematic, autsac_stage | CI, 0c73c22 |
+| Tail headroom, 10 mismatch samples (tail_headroom_samples) | at least 100 mV | 122.5 mV | ss_cold sample 1 | schematic, autsac_stage | CI, 0c73c22 |
+| Diode-load current sigma over mean, 10 samples (diode_current_spread) | at most 0.1 | 0.055 | ss_cold | schematic, autsac_stage | CI, 0c73c22 |
+| Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 402.2 mV | ff_cold | schematic, autsac_stage | CI, 0c73c22 |
+| The same at 1.62 V and at 1.98 V (az_switch_overdrive_ff_low_supply, _ss_high_supply) | at least 150 mV | 356.0 mV, 469.8 mV | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stage | CI, 0c73c22 |
+| Default delay over release tau (stagger_default) | at least 5 | 5.49 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
+| The same, 10 mismatch samples (stagger_default_samples) | at least 5 | 5.48 | ss_hot sample 2 | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
+| The same at 1.62 V and at 1.98 V (stagger_default_ff_low_supply, _ss_high_supply) | at least 5 | 5.78, 5.87 | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
+| TZ3 shift at 1.62 V and at 1.98 V (tz3_shift_ff_low_supply, _ss_high_supply) | 15 to 25 mV | 18.0 mV, 22.6 mV | ff_hot at 1.62 V, ss_cold at 1.98 V | schematic, autsac_channel | CI, 0c73c22 |
+| Switch off to TSTEP edge (tstep_after_switch) | positive | 0.31 ns | ff_cold | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
+| That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.018 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
+| Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | schematic, autsac_sampler | CI, 0c73c22 |
+| Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | schematic, autsac_stage switches | CI, 0c73c22 |
+| Code past the end of the ramp (saturation) | 1023 | 1023 | every corner | schematic, autsac_channel with the logic | CI, 0c73c22 |
+| Design rules of the drawn chain (chain.toml drc) | no error | none, Magic and KLayout |  | layout, autsac_chain | CI, 0c73c22 |
+| Layout against schematic (chain.toml lvs) | match | match |  | layout, autsac_chain | CI, 0c73c22 |
+| Stage gains on the chain alone (chain.toml stage_gain1 to 3) | at least 5 | 3.84 and 3.60, missed; 5.88 | ff_hot, ff_hot, ss_hot | extracted autsac_chain | CI, 0c73c22 |
+| Test-step shift on the chain alone (chain.toml tstep_shift) | 15 to 25 mV | 18.2 to 22.6 mV | ff_cold, ss_hot | extracted autsac_chain | CI, 0c73c22 |
 
-![Residual offset of each mismatch sample](doc/offset.png)
+The error model (`model/`, described in the error model document) prints, beside its row, the TZ1
+shift at every delay code, the full-ramp INL and DNL, the leakage droop over a whole ramp and an
+input noise estimate; the datasheet gives them.
+
+![Histogram of the residual offset of the mismatch samples](doc/offset.png)
 ![Release delay over the release time constant](doc/stagger.png)
+![TZ1 shift against the delay code, model and transistors](doc/residual.png)
 
 The plots are drawn from the same run by `make plots` (`doc/plots.py`).
 
-The channel's figures are from the schematic, the chain configuration's from the drawn chain and its
-extraction, and none yet from the model. Open rows and parts not built yet are listed in `signoff/pending`, which CI
+The channel's figures are from the schematic and the model, the chain configuration's from the drawn
+chain and its extraction. Open rows and parts not built yet are listed in `signoff/pending`, which CI
 prints. The crossings of the specification's ranges that no row runs are in Corners and crossings (Results), from
 `make crossings`.
 
@@ -135,9 +142,10 @@ runs `make test`.
 | `layout/` | `autsac_chain.tcl`, the Magic script that draws the gain chain from the kit's device generators and wires it by hand-placed paths |
 | `cells/` | one hand-written SPICE subcircuit a block: `autsac_bias`, `autsac_sampler`, `autsac_chain` with `autsac_stage`, `autsac_stagger` with `autsac_delay` and `autsac_schmitt`, `autsac_latch`, and `autsac_channel`, which wires them |
 | `rtl/` | `autsac_ctrl.sv`, the conversion control and 10-bit counter |
+| `model/` | the error model (`autsac_model.py`, numpy) and its bench (`bench.py`), which runs the block runs and the channel's readings at a corner and prints the model's figures |
 | `flow/` | the control logic's OpenROAD flow: its configuration and constraints, `run.sh`, which runs the flow and its timing report (`report.tcl`), and `figures.py`, which prints the flow's figures |
-| `benches/` | ngspice decks named after the figures they print, the testbench parts that they share (`channel_tb.spice`, `reading_tb.spice`, `reading_control.spice`), the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
+| `benches/` | ngspice decks named after the figures they print, the testbench parts that they share (`channel_tb.spice`, `reading_tb.spice`, `reading_control.spice`), the model's block runs and readings (`model_blocks.sp`, `model_readings.spice`), the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
 | `signoff/` | the locked limits (`autsac.limits.toml`, copied by `make lock`), the configurations `autsac.toml` and `chain.toml`, and `pending` |
-| `tests/` | tests of the measurement scripts and of the flow's figures, with their synthetic inputs in `tests/cases/`, and the planted faults in `tests/faults/`, each a patch whose first lines say that it is a deliberate test bug |
-| `doc/` | the datasheet, the production test of the auto-zero cancellation, the design review table, the design failures, the CPU time of each bench, the corners and crossings, and the plots with `plots.py` and `layout_png.py`, which draw them |
+| `tests/` | tests of the measurement scripts, the model and the flow's figures, with their synthetic inputs in `tests/cases/`, and the planted faults in `tests/faults/`, each a patch whose first lines say that it is a deliberate test bug |
+| `doc/` | the datasheet, the error model, the production test of the auto-zero cancellation, the design review table, the design failures, the CPU time of each bench, the corners and crossings, and the plots with `plots.py` and `layout_png.py`, which draw them |
 | `build/` | written by make and signoff and never committed: the compiled control logic, the layout and its extraction, the flow's run, the stamp of the Python install and the last sign-off run |
