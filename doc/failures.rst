@@ -436,10 +436,59 @@ gave 44.31 ns at fs_hot at the present sizes; 100 fF coupling capacitors then me
 5.46 at ff_hot) at 44.59 ns, and twice the widths with them met the delay (38.71 ns) at gains of 4.56
 and 4.55 with the 103 mV of headroom of that scaling. So halving the wiring is not enough either, and
 the delay, the gains and the headroom together need both less wiring and a stage whose gain costs
-less capacitance per unit of gm. Not tried yet: clamps in the loads' own well
-(their body on vdd instead of on an output, which removes two wells from each output), coupling
-capacitors whose bottom plates sit over the stage that drives them rather than the one they feed,
-and diode loads of a shorter channel.
+less capacitance per unit of gm.
+
+A fourth attempt took the remaining ideas on the same lumped loads: diode loads of a shorter channel
+(0.42/0.7 um, the same width over length as 0.9/1.5 um, with a fifth of the gate area on the output),
+and a layout that these loads stand for only if it is drawn: the coupling from each later stage
+input to the opposite output of its own stage cut from 1.4 fF to 0.3 fF (a shield between them), and
+the coupling between the two outputs of a stage halved (the clamps in the loads' own well). Each
+line below is a copy of the stage and chain, not kept, run with ``signoff sim`` of the chain, stage
+bias and delay benches on the files of commit 6b2a95b; "widths times k" is as above, except that the
+pair keeps its 4 um where the line says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 12 12 12
+
+   * - Variant
+     - Gains 1 and 2 at ff_hot (at least 5)
+     - Conversion tau at ff_hot
+     - Decision delay at fs_hot (at most 40 ns)
+     - Tail headroom at ss_cold (at least 100 mV)
+     - Stage current at ss_cold
+   * - Shorter diodes alone, the drawn loads as extracted
+     - 3.84, 3.71
+     - 7.88 ns
+     - not run
+     - 130.5 mV
+     - 14.0 uA
+   * - Present sizes, Cc 100 fF, the shielded layout
+     - 5.58, 5.31
+     - 8.64 ns
+     - 48.35 ns
+     - 136.7 mV
+     - 14.0 uA
+   * - Widths times 1.5, shorter diodes, Cc 100 fF, the shielded layout
+     - 4.84, 4.81
+     - 6.05 ns
+     - 41.80 ns
+     - 132.5 mV
+     - 21.0 uA
+   * - Widths times 2 with the pair at 4 um, shorter diodes, Cc 100 fF, the shielded layout
+     - 4.87, 4.86
+     - 4.68 ns
+     - 37.75 ns
+     - 102.8 mV
+     - 27.8 uA
+
+The shorter diodes also lowered the g1p margin at fs_hot to 85 mV at VPIX 0.1 V below range, against
+100, at the present currents. The shield and the halved coupling bought the gains back only at the
+present speed, and the fastest variant, whose lumped delay leaves about 2 ns for the lumps' optimism
+of 3.5 ns, misses the gains by 3 % and keeps 3 mV of headroom. So in none of the four attempts did
+the diode-loaded stage meet the gains, the delay and the headroom together, even with loads lighter
+than any layout drawn so far, and the next step is a new stage whose gain does not rest on a diode
+load's gate on its output.
 
 The first error model missed the residue at code 0
 --------------------------------------------------

@@ -20,9 +20,9 @@ BASE_FRAME, TEST_STEP_FRAME, PIXEL_STEP_FRAME, SWEEP_FRAME, RAMP_FRAME = 7, 8, 9
 SWEEP_START = 300e-9
 RAMP_SLOPE_RATIO = 10
 RAMP_TIME = 1024 * model.CLOCK
-PIXEL_CAP = "XCPIXP"
+PIXEL_CAP = ("g1p", "bpp")
 COLUMNS = 128
-COUPLING_CAP = "XCC1P"
+COUPLING_CAP = ("g2p", "o1p")
 
 
 class BenchError(Exception):
@@ -31,12 +31,29 @@ class BenchError(Exception):
 
 # Decks
 
+def subcircuits(path):
+    with open(path) as handle:
+        return {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt")}
+
+
 def deck(title, body_path, header, netlist):
-    """A deck of the corner's header and cells around a bench body, whose own cell includes are dropped."""
+    """A deck of the corner's header and cells around a bench body.
+
+    The body's includes of the channel's cells are dropped, since the netlist holds them, except a
+    file whose subcircuits the netlist lacks, such as the stage's schematic beside an extracted chain.
+    """
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    known = subcircuits(netlist)
     with open(body_path) as handle:
         body = handle.read().splitlines()[1:]
-    lines += [line for line in body if not (line.lower().startswith(".include") and "cells/" in line)]
+    for line in body:
+        fields = line.split()
+        if fields and fields[0].lower() == ".include" and "cells/" in fields[1]:
+            path = os.path.normpath(os.path.join(os.path.dirname(body_path), fields[1]))
+            if subcircuits(path) - known:
+                lines.append(f".include {path}")
+            continue
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 
@@ -77,16 +94,19 @@ def run(folder, name, text):
 
 # Netlist capacitors
 
-def mim_capacitance(netlist, instance, density, growth):
-    """Capacitance of a MIM instance of the chain, from its drawn width and length."""
+def mim_capacitance(netlist, nets, density, growth):
+    """Capacitance of the MIM capacitor between two nets of the chain, from its drawn width and length.
+
+    The capacitor is found by its nets, which the schematic and the extracted layout name alike, where
+    the extraction renumbers the devices."""
     with open(netlist) as handle:
         for line in handle:
             fields = line.split()
-            if fields and fields[0].lower() == instance.lower() and "cap_mim" in line:
-                size = dict(field.split("=", 1) for field in fields if "=" in field)
+            if len(fields) > 3 and "cap_mim" in fields[3] and set(fields[1:3]) == set(nets):
+                size = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
                 width, length = float(size["w"]), float(size["l"])
                 return density * (width + growth) * (length + growth)
-    raise BenchError(f"{netlist}: no MIM capacitor {instance}")
+    raise BenchError(f"{netlist}: no MIM capacitor between {nets[0]} and {nets[1]}")
 
 
 def kit_parameter(log, name):

@@ -214,7 +214,9 @@ def test_missing_reading_fails(tmp_path):
 
 def test_mim_capacitance_from_netlist(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text("XCPIXP g1p bpp sky130_fd_pr__cap_mim_m3_1 w=11 l=11\n")
-    assert bench.mim_capacitance(str(path), "XCPIXP", 2e-15, 0.15) == pytest.approx(2e-15 * 11.15 ** 2)
+    path.write_text("XCPIXP g1p bpp sky130_fd_pr__cap_mim_m3_1 w=11 l=11\n"
+                    "X23 g2p o1p sky130_fd_pr__cap_mim_m3_1 l=4.8 w=2.4\n")
+    assert bench.mim_capacitance(str(path), ("g1p", "bpp"), 2e-15, 0.15) == pytest.approx(2e-15 * 11.15 ** 2)
+    assert bench.mim_capacitance(str(path), ("o1p", "g2p"), 2e-15, 0.15) == pytest.approx(2e-15 * 4.95 * 2.55)
     with pytest.raises(bench.BenchError):
-        bench.mim_capacitance(str(path), "XCC1P", 2e-15, 0.15)
+        bench.mim_capacitance(str(path), ("g3p", "o2p"), 2e-15, 0.15)
