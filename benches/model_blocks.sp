@@ -9,7 +9,6 @@ Autsac error model: block runs of the stagger and the gain chain for the model's
 
 * supplies, bias and reference levels
 vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
 vrefsrc vref_src 0 1.2
 rref vref_src vref 100
 cref vref 0 10p

@@ -30,6 +30,17 @@ def figures(path, name):
     return values
 
 
+def finish(fig, axis, xlabel, ylabel, title, out, legend=True):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    if legend:
+        axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def stagger(spec, out):
     fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner in CORNERS:
@@ -38,13 +49,7 @@ def stagger(spec, out):
         axis.plot(range(8), ratios, marker="o", label=corner)
     axis.axhline(5, color="grey", linestyle="--", linewidth=1)
     axis.axvline(4, color="grey", linestyle=":", linewidth=1)
-    axis.set_xlabel("delay code")
-    axis.set_ylabel("t_d / tau_rel")
-    axis.set_title("Release delay over the release time constant")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out)
+    finish(fig, axis, "delay code", "t_d / tau_rel", "Release delay over the release time constant", out, legend=True)
 
 
 def offset(spec, out):
@@ -59,13 +64,7 @@ def offset(spec, out):
         if min(values) < bins[0] or max(values) > bins[-1]:
             raise SystemExit(f"{folder}: a sample at {corner} lies outside the histogram")
         axis.hist(values, bins=bins, histtype="step", linewidth=1.2, label=f"{corner} ({len(values)})")
-    axis.set_xlabel("residual offset (mV)")
-    axis.set_ylabel("samples")
-    axis.set_title("Offset of the fixed-seed mismatch samples")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out)
+    finish(fig, axis, "residual offset (mV)", "samples", "Offset of the fixed-seed mismatch samples", out, legend=True)
 
 
 def model_table(spec, corner):
@@ -89,13 +88,7 @@ def residual(spec, out):
         axis.plot([code for code, _ in measured], [value for _, value in measured], linestyle="none",
                   marker="o", color=line.get_color())
     axis.set_yscale("symlog", linthresh=0.1)
-    axis.set_xlabel("delay code")
-    axis.set_ylabel("TZ1 shift (mV)")
-    axis.set_title("Test step on TZ1: model (lines), transistors (dots)")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out)
+    finish(fig, axis, "delay code", "TZ1 shift (mV)", "Test step on TZ1: model (lines), transistors (dots)", out, legend=True)
 
 
 def linearity(spec, out):
