@@ -78,7 +78,8 @@ set released2s = ( 0 0 0 0 0 0 0 0 0 1 0 0 )
 set sweeps = ( 0 0 0 0 0 0 0 0 0 0 1 0 )
 set rampdowns = ( 0 0 0 0 0 0 0 0 0 0 0 1 )
 set steps = ( 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.2n 0.5n )
-set stops = ( 400n 400n 400n 400n 400n 400n 400n 400n 400n 400n 1500n 2500n )
+* Frames 0 to 6 end at least 85 ns after their TZ3 at ss_hot, the slowest corner.
+set stops = ( 250n 250n 250n 250n 300n 300n 300n 400n 400n 400n 1500n 2500n )
 
 let index = 0
 foreach frame $frames

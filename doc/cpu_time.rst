@@ -312,10 +312,12 @@ CI run of b43d8df took 26 min 44 s with 203.0 CPU minutes of user time, again wi
 The error model
 ---------------
 
-The model bench runs once a corner on one thread: its twelve block frames take about 78 s, the
+The model bench runs once a corner on one thread: its twelve block frames took about 78 s, the
 leakage and noise decks 2 s, and its four threshold readings of the channel about 81 s (24 s for each
 coarse and fine reading, 16 s for each fine pass alone), about 2 min 40 s in all. Its six runs took
-15.8 CPU minutes in the CI run of 0c73c22.
+15.8 CPU minutes in the CI run of 0c73c22. Frames 0 to 6, which give only the release times and the
+switches' own steps, now end at 250 or 300 ns instead of 400 ns, at least 85 ns after their TZ3 at
+ss_hot; the run at ss_hot then took 2 min 32 s alone and printed every figure as before.
 
 The fullramp bench now runs at a 0.5 ns print step with breakpoints every 0.4 ns in the 4.8 ns after
 each strobe near its two crossings, strobes 8 to 24 of the window and 990 to 1010 of the full ramp,
@@ -329,3 +331,11 @@ time. The specification's and the project's rows took 27 min 5 s, and the plante
 after them, because the new fault in the delay bank reran the stagger bench, about two minutes a run,
 at every corner. The fault now fails the default-stagger row at the fast corners and 1.62 V, whose
 short bench runs at two corners in under 30 s each.
+
+The CI run of b6c2359, with that fault, took 30 min 34 s with 226.9 CPU minutes of user time; every
+run was about a tenth slower than in the CI run of 0c73c22 (offset's longest 35.3 s against 28.5 s),
+the machine's spread again. Its faults took 29 s, but the runs of the rows ended 29 min 31 s in: the
+project's rows start their runs in the order that they stand in the configuration, and the two test-
+step runs at the crossings of supply, about 100 s each, stood last, so they ended last. The
+project's rows now stand with the longest runs first (fullramp, tztest at the crossings, stagger,
+stagger_short, sampler, latch) and the runs of a second or less last.
