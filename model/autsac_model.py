@@ -1,8 +1,13 @@
 """Error model of the Autsac channel's staggered auto-zero."""
 
 import math
+import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "measure"))
+import autsac_measure as measure
 
 BOLTZMANN = 1.380649e-23
 LSB = 1e-3
@@ -21,17 +26,11 @@ def value_at(time, value, at):
     return float(np.interp(at, time, value))
 
 
-def first_crossing(time, value, level, edge, after=None):
-    start = 0 if after is None else int(np.searchsorted(time, after))
-    above = value[start:] > level
-    if edge > 0:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(index) == 0:
+def first_crossing(time, value, level, edge):
+    found = measure.crossings(time, value, level, edge)
+    if len(found) == 0:
         raise ModelError(f"no {'rising' if edge > 0 else 'falling'} crossing of {level:.4g}")
-    i = start + index[0]
-    return float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]))
+    return float(found[0])
 
 
 # Release times
@@ -102,6 +101,11 @@ class Chain:
         self.passed_before = self.kc2 * o2_end
 
     @property
+    def stage2_share(self):
+        """Stage 2's gain into stage 3 over stage 1's into stage 2, for stage 2's own responses."""
+        return self.a2 * self.kc2 / (self.a1 * self.kc1)
+
+    @property
     def gain(self):
         """Stage-1 input to stage-3 input, all stages released."""
         return self.a1 * self.kc1 * self.a2 * self.kc2
@@ -118,8 +122,7 @@ class Chain:
         """
         held_now = self.g2.at(held_delay)
         remaining = self.o1.final - self.o1.at(held_delay)
-        stage2_share = self.a2 * self.kc2 / (self.a1 * self.kc1)
-        held_part = held_now * stage2_share * self.held_or_start(passed_delay)
+        held_part = held_now * self.stage2_share * self.held_or_start(passed_delay)
         late_part = remaining / self.a1_released * self.passed_at(passed_delay)
         return held_part + late_part
 
@@ -159,9 +162,8 @@ def injection_residue(chain, injected, times):
     """
     tz1, tz2, tz3 = times
     e1, e2, e3 = injected
-    stage2_share = chain.a2 * chain.kc2 / (chain.a1 * chain.kc1)
     error = e1 * chain.stage3_error(tz2 - tz1, tz3 - tz2)
-    error += e2 * stage2_share * chain.held_or_start(tz3 - tz2)
+    error += e2 * chain.stage2_share * chain.held_or_start(tz3 - tz2)
     error += e3
     return chain.input_referred(error)
 
