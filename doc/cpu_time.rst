@@ -232,9 +232,10 @@ The chain configuration (``signoff/chain.toml``) adds Magic's and KLayout's desi
 layout match and the chain bench at five corners on the extraction; the layout itself takes about
 8 s to draw (``make layout``).
 
-The channel's benches on the chain's extraction (``make drawn``) took about twice their CI time on the
-schematic. Eight of them ran at once on the files of commit 8a20206, so each time is the wall time of
-one run sharing the eight cores, like a CI run:
+The channel's benches on the chain's extraction (``make drawn``) first seemed to take about twice
+their CI time on the schematic. Eight of them ran at once on the files of commit 8a20206, so each
+time is the wall time of one run sharing the eight cores; the schematic's times come from another
+commit's CI run, on another load of the machine:
 
 .. list-table::
    :header-rows: 1
@@ -262,9 +263,54 @@ one run sharing the eight cores, like a CI run:
      - 24.9 s
      - 9 s
 
-So the extracted chain would take CI to about an hour as the benches stand. When the re-sized chain's
-extraction joins the channel's configuration, the benches must be shortened again, never their
-samples or corners.
+Run side by side on one commit's files (3fb2656), the same benches took only a little longer on the
+extraction. Each line is ``signoff sim benches/drawn.toml BENCHES --corner tt``, once with
+``--schematic`` and once without, the two started together:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Runs at tt
+     - On the extraction
+     - On the schematic
+   * - offset, two samples on two cores
+     - 28.6 s
+     - 25.1 s
+   * - delay and tztest on two cores
+     - 278.6 s
+     - 248.3 s
+
+A whole ``signoff run`` of ``signoff/autsac.toml`` with the chain's layout key, on the same files,
+spent 1700 s in its spec check against 1512 s in the CI run of that commit. The runs of its benches,
+each summed from its files' times, took 15 to 20 % more:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Bench, every corner and sample
+     - On the extraction
+     - In the CI run of 3fb2656
+   * - offset
+     - 4232 s
+     - 3681 s
+   * - psrr
+     - 2386 s
+     - 1992 s
+   * - tempdrift
+     - 1463 s
+     - 1240 s
+   * - delay
+     - 1118 s
+     - 967 s
+   * - tztest
+     - 852 s
+     - 726 s
+
+The model bench failed early in that run and is not in its time. So the extraction would take CI
+past 30 minutes by about a fifth of the channel's simulation time, and the benches must be shortened
+by that much, never in samples or corners, when the extraction joins the channel's configuration.
 
 The control logic's flow and the chain's runs
 ---------------------------------------------

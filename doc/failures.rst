@@ -487,8 +487,44 @@ The shorter diodes also lowered the g1p margin at fs_hot to 85 mV at VPIX 0.1 V 
 present speed, and the fastest variant, whose lumped delay leaves about 2 ns for the lumps' optimism
 of 3.5 ns, misses the gains by 3 % and keeps 3 mV of headroom. So in none of the four attempts did
 the diode-loaded stage meet the gains, the delay and the headroom together, even with loads lighter
-than any layout drawn so far, and the next step is a new stage whose gain does not rest on a diode
-load's gate on its output.
+than any layout drawn so far. A stage's conversion time constant is its gain over its gain-bandwidth,
+gm over the capacitance that it drives, so the rows need more gm for each fF of drawn wiring than a
+diode-loaded lvt pair gives within the 60 uA supply. The specification names that stage, so a stage
+of another kind is a change of the specification, not of the design; within it, what is left is
+wiring lighter than the halved loads above, which did not meet the rows either.
+
+The whole channel configuration was then run once on the extraction: ``signoff run`` of
+``signoff/autsac.toml`` with the layout key of ``autsac_chain`` added (not kept), on the files of
+commit 3fb2656, every corner and every mismatch sample of CI. It took 28 min 50 s for that
+configuration alone. Against 40 ns the decision delay read 45.72 ns (ff_cold) to 54.52 ns (ss_hot);
+the default stagger 3.27 (ff_cold) to 3.66 release tau, 3.49 in the worst mismatch sample at ss_hot
+and 3.41 and 3.60 at the crossings of supply, against 5; the gains of stages 1 and 2 3.84 and 3.60 at
+ff_hot (3.75 and 3.51 at 1.62 V), against 5. Every other row that ran was met: the residual offset at
+-1.84 mV (ff_hot, 30 samples; -0.66 mV on the schematic), the offset change over supply at 0.5 mV
+(ss_cold sample 5, on its limit; -0.1 mV on the schematic), over temperature at -0.4 mV, tz_ratio at
+0.44 to 2.19 %, the code error at 2.7 LSB, the release margin at 1.74 (ss_hot), the g1p margin at
+113.8 mV (fs_hot) and the supply current at 36.43 uA. The model bench failed there on its leakage
+deck, which uses the stage alone and lost the stage's schematic when the chain was extracted; the
+model's deck now includes a cell file that the netlist lacks even where a file of the channel
+includes it (``tests/test_model.py``, the nested stage beside an extracted chain). Run alone at tt
+on the extraction (``signoff sim`` with the layout key), the model then missed its row: it put the
+TZ1 shift at code 000 at 7.41 mV where the channel read 10.30 mV, and 0.38 and 0.05 mV at codes 010
+and 100 where the channel read 1.6 and 0.4 mV. Its treatment of the part of stage 1's response
+that arrives after TZ2 as a step into the response with stages 1 and 2 released holds to about a
+tenth of the residue, which was 0.3 mV on the schematic and is 3 mV here, where the slower stage 1
+leaves half of the step at code 000.
+
+Two of these misses cannot be met together by the delay cells alone while the release phase stays
+at the architecture's 20 clocks. Each delay scales with its capacitors, so raising the default from
+3.27 to 5 release tau at ff_cold takes 1.53 times the capacitance, and code 7's two delays at ss_hot,
+about 200 of the 230 ns that the release margin's reading used there, would then need about 336 ns,
+a margin of 1.19 against 1.2, with none left for the default's spread over the mismatch samples.
+The planted fault of the delay bank also catches nothing on the extraction: its row, the default
+stagger at 1.62 V, fails without it, and the tztest bench with the fault read a tz_ratio of 6.34 %
+(tt) and 7.07 % (ff_hot), inside 10 %.
+
+So the channel's configuration keeps the chain's schematic until the stage meets its rows on the
+drawn wiring; ``benches/drawn.toml`` (``make drawn``) runs the same benches on the extraction.
 
 The first error model missed the residue at code 0
 --------------------------------------------------

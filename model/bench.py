@@ -36,11 +36,31 @@ def subcircuits(path):
         return {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt")}
 
 
+def includes(path):
+    """The files that a cell file includes, as paths."""
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 1 and fields[0].lower() == ".include":
+                found.append(os.path.normpath(os.path.join(os.path.dirname(path), fields[1])))
+    return found
+
+
+def missing_cells(path, known):
+    """Cell files to include for the subcircuits of path that the netlist lacks: path itself where
+    its own subcircuits are missing, else the files that it includes, looked at in turn."""
+    if subcircuits(path) - known:
+        return [path]
+    return [found for nested in includes(path) for found in missing_cells(nested, known)]
+
+
 def deck(title, body_path, header, netlist):
     """A deck of the corner's header and cells around a bench body.
 
     The body's includes of the channel's cells are dropped, since the netlist holds them, except a
-    file whose subcircuits the netlist lacks, such as the stage's schematic beside an extracted chain.
+    file whose subcircuits the netlist lacks, such as the stage's schematic that the chain's
+    schematic includes, beside an extracted chain.
     """
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     known = subcircuits(netlist)
@@ -50,8 +70,9 @@ def deck(title, body_path, header, netlist):
         fields = line.split()
         if fields and fields[0].lower() == ".include" and "cells/" in fields[1]:
             path = os.path.normpath(os.path.join(os.path.dirname(body_path), fields[1]))
-            if subcircuits(path) - known:
-                lines.append(f".include {path}")
+            for found in missing_cells(path, known):
+                lines.append(f".include {found}")
+                known |= subcircuits(found)
             continue
         lines.append(line)
     return "\n".join(lines) + "\n"

@@ -220,3 +220,21 @@ def test_mim_capacitance_from_netlist(tmp_path):
     assert bench.mim_capacitance(str(path), ("o1p", "g2p"), 2e-15, 0.15) == pytest.approx(2e-15 * 4.95 * 2.55)
     with pytest.raises(bench.BenchError):
         bench.mim_capacitance(str(path), ("g3p", "o2p"), 2e-15, 0.15)
+
+
+def test_deck_keeps_nested_stage_beside_extracted_chain(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "stage.spice").write_text(".subckt stage a b\n.ends\n")
+    (cells / "chain.spice").write_text(".include stage.spice\n.subckt chain a b\n.ends\n")
+    body = tmp_path / "benches" / "body.sp"
+    body.parent.mkdir()
+    body.write_text("title\n.include ../cells/chain.spice\nx1 a b stage\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt chain a b\n.ends\n")
+    text = bench.deck("t", str(body), "header.spice", str(extracted))
+    assert f".include {cells / 'stage.spice'}" in text
+    assert "chain.spice" not in text
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt stage a b\n.ends\n.subckt chain a b\n.ends\n")
+    assert ".include" not in bench.deck("t", str(body), "header.spice", str(schematic)).split("\n", 3)[3]

@@ -41,10 +41,15 @@ corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at a cro
 against process.
 
 The specification asks for the offset, TZ and delay rows on the extracted chain. The chain is drawn
-and matches its schematic, but its extraction misses the decision delay (54.52 ns at ss_hot against
-40, `make drawn` on 8ce5af8), the default stagger and the stage gains, so the channel's rows above still come from the
-schematic; the design failures (The drawn chain's wiring slows the stages) give the figures and
-`signoff/pending` the open rows.
+and matches its schematic, but on its extraction the channel misses the decision delay (54.52 ns at
+ss_hot against 40), the default stagger (3.27 release tau at ff_cold against 5) and the gains of
+stages 1 and 2 (3.84 and 3.60 at ff_hot against 5), while its offset (-1.84 mV at ff_hot, 30
+samples), tz_ratio (at most 2.19 %), tz3_shift, code error (2.7 LSB) and release margin hold: a
+whole `signoff run` of `signoff/autsac.toml` with the chain's layout key on the files of 3fb2656,
+not kept. The error model also misses its row there (-2.89 mV at code 000, tt). So the channel's rows
+below still come from the schematic, whose gain chain carries no wiring; the design failures (The
+drawn chain's wiring slows the stages) give the figures and the attempts, and `signoff/pending` the
+open rows.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
