@@ -361,6 +361,11 @@ against the kit's rules and against the schematic, and reads the stage gains on 
      - Drawn. The chain configuration's test-step row (``tstep_shift``, the TZ3 shift's window of 15
        to 25 mV, from the chain alone) guards the TSTEP track: its planted fault moves that track into
        the free pitch beside g1p.
+   * - Bias lines kept from the switch lines (added after the first extraction of the whole
+       channel; design failures, Switch lines beside the bias lines)
+     - nbias and pbias run outside the vss and vdd tracks of each channel, on the side of the tails
+       and of the sources, so that a rail lies between each bias line and every other track.
+     - Drawn: 0.13 to 0.40 fF from each azb line to pbias, against 3.5 to 3.7 fF before.
    * - Taps and a guard ring
      - Every transistor has a guard ring of its own, joined to the vss or vdd rail; each clamp has its
        own well and ring on the output that is its body.

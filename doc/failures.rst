@@ -512,7 +512,21 @@ TZ1 shift at code 000 at 7.41 mV where the channel read 10.30 mV, and 0.38 and 0
 and 100 where the channel read 1.6 and 0.4 mV. Its treatment of the part of stage 1's response
 that arrives after TZ2 as a step into the response with stages 1 and 2 released holds to about a
 tenth of the residue, which was 0.3 mV on the schematic and is 3 mV here, where the slower stage 1
-leaves half of the step at code 000.
+leaves half of the step at code 000, but it falls far short at codes 010 and 100.
+
+A block run settled the question of which side is wrong: the model's block deck on the same
+extraction at tt, at codes 000, 010 and 100 with and without the test step, each to 900 ns (not
+kept). The stage-3 input change that the step left after TZ3, referred to the pixel by the sweep's
+gains, was 9.14, 1.30 and 0.41 mV, near the channel's readings of 10.30, 1.6 and 0.4 mV; on the
+schematic the same runs gave 3.16, 0.06 and 0.007 mV, against readings of 3.1, 0.1 and 0 mV and the
+model's 2.88, 0.03 and 0.00 mV. At code 100 on the extraction, the stage-2 input moved by another
+-0.97 mV after TZ2 (from -0.10 to -1.07 mV, on a step of -5.30 mV at the stage-1 input), and the
+stage-2 output had made only 62 % of its change since TZ2 when stage 3 was released 55 ns later,
+where the model's response with stages 1 and 2 released has made 94 % in that time. The stage-1
+output, which had come to -39.5 mV at TZ2, settled at -41.3 mV with a tail of about 40 ns after TZ2
+and again after TZ3. So on the drawn chain the part of stage 1's response that comes after TZ2 is
+slower than a fresh step through the released stages, and the model needs that tail from a frame of
+its own before it can be held to an extracted chain. The cause of the tail was not found.
 
 Two of these misses cannot be met together by the delay cells alone while the release phase stays
 at the architecture's 20 clocks. Each delay scales with its capacitors, so raising the default from
@@ -525,6 +539,29 @@ stagger at 1.62 V, fails without it, and the tztest bench with the fault read a 
 
 So the channel's configuration keeps the chain's schematic until the stage meets its rows on the
 drawn wiring; ``benches/drawn.toml`` (``make drawn``) runs the same benches on the extraction.
+
+Switch lines beside the bias lines
+---------------------------------
+
+The block runs on the extraction that found the tail above were run again with chosen coupling
+capacitors of the extracted netlist moved to vss (each end keeping its capacitance; outside CI, on
+the files of commit e1212ec, at tt, code 100). The test step left -2.00 mV on the stage-3 input with
+every coupling, -0.72 mV with only the couplings between the switch-gate lines (azb and the inner
+az of each stage) and the bias lines moved, and -0.36 mV with every coupling moved. In the drawn
+channels each stage's azb track lay beside its pbias track, 3.5 to 3.7 fF a stage, against about
+45 fF from pbias to the rails. Each release therefore kicked the bias of all three stages, while
+stage 1 and then stage 2 carried the amplified step, and the gain change that the kick made in them
+reached the stage-3 input as the bias settled, over about 40 ns.
+
+Fix: each bias line now runs outside its rail (nbias below the vss track, pbias above the vdd track),
+beside the devices that it feeds. The extraction then has 0.13 to 0.40 fF from each azb line to
+pbias. On it, at tt (``signoff sim benches/drawn.toml``, commit e1212ec's files with the new layout
+script), the channel read a TZ1 shift of 0.1 mV at code 100 against 0.4 mV before, 1.2 mV at code
+010 against 1.6 mV and 10.2 mV at code 000 against 10.3 mV, and a tz_ratio of 0.49 % against
+1.46 %; the layout match, the design rules and the chain's rows held as before. The error model
+now agrees at code 100 (-0.07 mV) and still misses at codes 010 (-0.83 mV) and 000 (-2.51 mV), where
+a block run with every coupling moved to vss still left 0.57 mV at code 010 against the model's
+0.37 mV.
 
 The first error model missed the residue at code 0
 --------------------------------------------------

@@ -10,8 +10,9 @@
 #   stage 1, 2, 3      stacked, each of them:
 #     vss rail           metal1 over the NMOS guard rings
 #     NMOS row           input pair A B B A between dummies at the axis, switches, tails outside
-#     channel            one metal3 track a net; metal2 drops from the transistors and metal4
-#                        lines from the capacitors, each with its via on its own track only
+#     channel            one metal3 track a net, the bias lines outside the rails; metal2 drops
+#                        from the transistors and metal4 lines from the capacitors, each with its
+#                        via on its own track only
 #     PMOS row           loads, sources, switches and clamps
 #     vdd rail           metal1 over the PMOS guard rings
 #   Each coupling capacitor pair lies over the NMOS row of the stage that it feeds, so that its top
@@ -384,10 +385,13 @@ load autsac_chain
 cellname delete autsac_scratch
 set X0 [expr {$XS + max($LW(1), max($LW(2), $LW(3)))}]
 
-# Channel rows, from the bottom. "-" is a free pitch beside the inputs and outputs.
-set ROWS(1) {vss t1 nbias - g1p - g1n - vref - o1p - o1n - bpp bpn tstep tstepn az1 azb1 pbias vdd}
-set ROWS(2) {vss t2 nbias - g2p - g2n - - o2p - o2n - az2 azb2 pbias vdd}
-set ROWS(3) {vss t3 nbias - g3p - g3n - - outp - outn - az3 azb3 pbias vdd}
+# Channel rows, from the bottom. "-" is a free pitch beside the inputs and outputs. Each bias line
+# lies outside its rail, on the side of the devices that it feeds, so that a rail shields it from the
+# switch lines and the tails. Beside azb, pbias took 3.5 fF from each line, and every release kicked
+# the bias of all three stages while they carried the test step (design failures).
+set ROWS(1) {nbias vss t1 - g1p - g1n - vref - o1p - o1n - bpp bpn tstep tstepn az1 azb1 vdd pbias}
+set ROWS(2) {nbias vss t2 - g2p - g2n - - o2p - o2n - az2 azb2 vdd pbias}
+set ROWS(3) {nbias vss t3 - g3p - g3n - - outp - outn - az3 azb3 vdd pbias}
 
 # input capacitors below stage 1, twins side by side, a dummy at each end, 1.2 um apart
 set YB(1) 0.0
