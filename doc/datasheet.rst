@@ -120,9 +120,11 @@ Figures
 -------
 
 Every value is the worst over the corners of its row, from the CI run of commit 0c73c22 (``.ci/run``
-on a clean clone with an empty HOME). The corners are the specification's five and fs_hot (fs,
-1.98 V, 105 C); "at 1.62 V" or "at 1.98 V" marks a crossing of supply against process. The noise and
-fast-delay rows are stretch rows, printed and missed.
+on a clean clone with an empty HOME), except the last four rows, the drawn chain's, which are from
+``signoff run signoff/chain.toml`` on the files of commit e5eed27, whose layout moved the bias lines
+away from the switch lines. The corners are the specification's five and fs_hot (fs, 1.98 V, 105 C);
+"at 1.62 V" or "at 1.98 V" marks a crossing of supply against process. The noise and fast-delay rows
+are stretch rows, printed and missed.
 
 .. list-table::
    :header-rows: 1
@@ -345,12 +347,12 @@ fast-delay rows are stretch rows, printed and missed.
      - layout, autsac_chain
    * - Stage gains on the chain alone (chain.toml stage_gain1 to 3)
      - at least 5
-     - 3.84 and 3.60, missed; 5.88
+     - 3.84 and 3.60, missed; 5.85
      - ff_hot, ff_hot, ss_hot
      - extracted autsac_chain
    * - Test-step shift on the chain alone (chain.toml tstep_shift)
      - 15 to 25 mV
-     - 18.2 to 22.6 mV
+     - 18.2 to 22.5 mV
      - ff_cold, ss_hot
      - extracted autsac_chain
 

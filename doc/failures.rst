@@ -561,7 +561,23 @@ script), the channel read a TZ1 shift of 0.1 mV at code 100 against 0.4 mV befor
 1.46 %; the layout match, the design rules and the chain's rows held as before. The error model
 now agrees at code 100 (-0.07 mV) and still misses at codes 010 (-0.83 mV) and 000 (-2.51 mV), where
 a block run with every coupling moved to vss still left 0.57 mV at code 010 against the model's
-0.37 mV.
+0.37 mV. Taken apart at code 010 on the new extraction (the block run against the model's own frames
+of the same netlist), the stage-1 output still had 1.04 of its final 7.79 per unit step to go at TZ2,
+where the model, reading its final from the frame with stage 2 in auto-zero, has 0.96 of 7.75; and of
+the stage-2 output's change after TZ2, 29 % was still to come when stage 3 was released 34 ns later,
+where the model's released response leaves 21 %. The part of stage 1's response that is under way at
+TZ2 thus settles more slowly than a fresh step through the released stages, and a model of the drawn
+chain needs stage 1's and stage 2's poles, not a fresh step's response, for that part.
+
+The whole channel configuration was run again on the new extraction, as before (``signoff run`` of
+``signoff/autsac.toml`` with the chain's layout key, files of commit e5eed27, not kept; 32 min 18 s
+for that configuration alone). tz_ratio read 0.49 to 1.32 % (2.19 % before), the residual offset
+-1.76 mV (ff_hot, 30 samples), the code error 2.7 LSB and the release margin 1.73. The delay (45.40
+to 54.81 ns), the default stagger (3.35 release tau at ff_hot, 3.58 in the worst sample at ss_hot)
+and the gains of stages 1 and 2 (3.84 and 3.60 at ff_hot) missed as before; the model missed at
+every corner, by up to -3.68 mV (ff_hot, code 000); and the offset change over supply read 0.6 mV in
+one of 50 samples (ff_cold sample 4) against 0.5, a row that the specification asks of the
+transistors and that the schematic meets (-0.1 mV).
 
 The first error model missed the residue at code 0
 --------------------------------------------------

@@ -35,21 +35,24 @@ chain, the error model, the RTL, or the logic routed by OpenROAD. "CI, 0c73c22" 
 commit (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, last lines `SIGNOFF PASS` for the
 channel's configuration and `SIGNOFF OPEN` for the chain's, 33 min 33 s on eight cores, of which 5 min
 55 s went to a planted fault that has since been aimed at a shorter bench). Every figure that the CI
-runs of edcafaa, 8733f55 and b43d8df also printed was the same there. The design review table gives
-the figures of each bench. The corners are the specification's five and fs_hot (fs, 1.98 V, 105 C), a
-corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at a crossing of supply
+runs of edcafaa, 8733f55 and b43d8df also printed was the same there. "chain.toml, e5eed27" is
+`signoff run signoff/chain.toml` on the files of that commit, whose layout moved the bias lines away
+from the switch lines (last line `SIGNOFF OPEN`, its planted fault caught). The design review table
+gives the figures of each bench. The corners are the specification's five and fs_hot (fs, 1.98 V, 105
+C), a corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at a crossing of supply
 against process.
 
 The specification asks for the offset, TZ and delay rows on the extracted chain. The chain is drawn
-and matches its schematic, but on its extraction the channel misses the decision delay (54.52 ns at
-ss_hot against 40), the default stagger (3.27 release tau at ff_cold against 5) and the gains of
-stages 1 and 2 (3.84 and 3.60 at ff_hot against 5), while its offset (-1.84 mV at ff_hot, 30
-samples), tz_ratio (at most 2.19 %), tz3_shift, code error (2.7 LSB) and release margin hold: a
-whole `signoff run` of `signoff/autsac.toml` with the chain's layout key on the files of 3fb2656,
-not kept. The error model also misses its row there (-2.89 mV at code 000, tt). So the channel's rows
-below still come from the schematic, whose gain chain carries no wiring; the design failures (The
-drawn chain's wiring slows the stages) give the figures and the attempts, and `signoff/pending` the
-open rows.
+and matches its schematic, but on its extraction the channel misses the decision delay (54.81 ns at
+ss_hot against 40), the default stagger (3.35 release tau at ff_hot against 5) and the gains of
+stages 1 and 2 (3.84 and 3.60 at ff_hot against 5), while its offset (-1.76 mV at ff_hot, 30
+samples), tz_ratio (at most 1.32 %), tz3_shift, code error (2.7 LSB) and release margin hold: a
+whole `signoff run` of `signoff/autsac.toml` with the chain's layout key on the files of e5eed27,
+not kept. There the error model misses its row (-3.68 mV at code 000, ff_hot), and one mismatch
+sample of 50 reads an offset change over supply of 0.6 mV against 0.5. So the channel's rows below
+still come from the schematic, whose gain chain carries no wiring; the design failures (The drawn
+chain's wiring slows the stages) give the figures and the attempts, and `signoff/pending` the open
+rows.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -93,10 +96,10 @@ open rows.
 | Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | schematic, autsac_sampler | CI, 0c73c22 |
 | Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | schematic, autsac_stage switches | CI, 0c73c22 |
 | Code past the end of the ramp (saturation) | 1023 | 1023 | every corner | schematic, autsac_channel with the logic | CI, 0c73c22 |
-| Design rules of the drawn chain (chain.toml drc) | no error | none, Magic and KLayout |  | layout, autsac_chain | CI, 0c73c22 |
-| Layout against schematic (chain.toml lvs) | match | match |  | layout, autsac_chain | CI, 0c73c22 |
-| Stage gains on the chain alone (chain.toml stage_gain1 to 3) | at least 5 | 3.84 and 3.60, missed; 5.88 | ff_hot, ff_hot, ss_hot | extracted autsac_chain | CI, 0c73c22 |
-| Test-step shift on the chain alone (chain.toml tstep_shift) | 15 to 25 mV | 18.2 to 22.6 mV | ff_cold, ss_hot | extracted autsac_chain | CI, 0c73c22 |
+| Design rules of the drawn chain (chain.toml drc) | no error | none, Magic and KLayout |  | layout, autsac_chain | chain.toml, e5eed27 |
+| Layout against schematic (chain.toml lvs) | match | match |  | layout, autsac_chain | chain.toml, e5eed27 |
+| Stage gains on the chain alone (chain.toml stage_gain1 to 3) | at least 5 | 3.84 and 3.60, missed; 5.85 | ff_hot, ff_hot, ss_hot | extracted autsac_chain | chain.toml, e5eed27 |
+| Test-step shift on the chain alone (chain.toml tstep_shift) | 15 to 25 mV | 18.2 to 22.5 mV | ff_cold, ss_hot | extracted autsac_chain | chain.toml, e5eed27 |
 
 The error model (`model/`, described in the error model document) prints, beside its row, the TZ1
 shift at every delay code, the full-ramp INL and DNL, the leakage droop over a whole ramp and an
