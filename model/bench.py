@@ -5,6 +5,10 @@ import os
 import subprocess
 import sys
 
+# one thread a run, as every bench of the sign-off
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,6 +22,9 @@ COMPARED_CODES = (0, 2, DEFAULT_CODE)
 FRAME_COLUMNS = ["time", "azb1", "azb2", "azb3", "tstep", "bpp", "ramp", "g1", "o1", "g2", "o2", "g3", "o3"]
 BASE_FRAME, TEST_STEP_FRAME, PIXEL_STEP_FRAME, SWEEP_FRAME, RAMP_FRAME = 7, 8, 9, 10, 11
 SWEEP_START = 300e-9
+STEP_LEAD = 0.5e-9
+PIXEL_LEAD = 1e-9
+RELEASE_SPAN = 60e-9
 RAMP_SLOPE_RATIO = 10
 RAMP_TIME = 1024 * model.CLOCK
 PIXEL_CAP = ("g1p", "bpp")
@@ -154,7 +161,14 @@ def subtract(frame, base):
     return {name: (frame[name] if name == "time" else model.difference(frame, base, name)) for name in frame}
 
 
+def window(frame, start, end, *names):
+    keep = (frame["time"] >= start) & (frame["time"] <= end)
+    return (frame["time"][keep] - start,) + tuple(frame[name][keep] for name in names)
+
+
 def build_chain(frame, vdd):
+    """The model's chain from the block runs, its release times and the test step's start after TZ1,
+    with the rms error of each fit."""
     base = frame[BASE_FRAME]
     times = {code: model.release_times(frame[code], vdd) for code in range(model.CODES)}
     tz1, tz2, tz3 = times[BASE_FRAME]
@@ -165,6 +179,25 @@ def build_chain(frame, vdd):
     pixel = stage2_az["bpp"]
     pixel_step_time = model.first_crossing(stage2_az["time"], pixel, 0.5 * pixel.max(), +1)
 
+    # block-run records, each from just before its step
+    step_start = step_time - STEP_LEAD
+    pixel_start = pixel_step_time - PIXEL_LEAD
+    az_record = window(stage1_az, step_start, tz2 - 0.5e-9, "g1", "g2", "o1", "o2")
+    released_record = window(stage2_az, pixel_start, tz3 - 0.5e-9, "g1", "g2", "o1", "o2", "g3")
+    time, g1, g2, o1, _ = az_record
+    _, g1_released, g2_released, o1_released, o2_released, g3_released = released_record
+    time_released = released_record[0]
+
+    # fits
+    stage1, rms1 = model.fit_stage([(time, g1, g2, o1), (time_released, g1_released, g2_released, o1_released)])
+    autozero2, rms_az2 = model.fit_autozero(time, o1, g2)
+    coupling = model.fit_coupling(o1_released, o2_released, g2_released)
+    stage2, rms2 = model.fit_stage([(time_released, g2_released, g3_released, o2_released)])
+    autozero3, rms_az3 = model.fit_autozero(time_released, o2_released, g3_released)
+    release = model.release_push(stage1, stage1_az["time"], stage1_az["g1"], stage1_az["o1"], stage1_az["g2"],
+                                 tz2, min(RELEASE_SPAN, tz3 - tz2 - 1e-9))
+
+    # static gains near balance
     sweep = frame[SWEEP_FRAME]
     late = sweep["time"] >= SWEEP_START
     start = {name: model.value_at(sweep["time"], sweep[name], SWEEP_START) for name in ("bpp", "g1", "o1", "g2", "o2", "g3")}
@@ -175,22 +208,26 @@ def build_chain(frame, vdd):
     a2 = model.sweep_gain(moved["g2"], moved["o2"], 0.01)
     kc2 = model.sweep_gain(moved["o2"], moved["g3"], 0.05)
 
-    chain = model.Chain((a1, kc1, a2, kc2, alpha), stage1_az, stage2_az, step_time, pixel_step_time,
-                        tz2 - 0.5e-9, tz3 - 0.5e-9)
-    return chain, times, step_time - tz1
+    step = model.value_at(stage1_az["time"], stage1_az["g1"], tz2 - 0.5e-9)
+    step_shape = (time, g1 / step)
+    chain = model.Chain(stage1, autozero2, coupling, stage2, autozero3, release, (a1, kc1, a2, kc2, alpha),
+                        step_shape, step)
+    fits = {"stage1": rms1, "autozero2": rms_az2, "stage2": rms2, "autozero3": rms_az3}
+    return chain, times, step_start - tz1, fits
 
 
-def injected(frame, times):
-    """E1, E2 and E3 of a frame with no test step: each stage input 2 ns after its release less 0.5 ns before.
-
-    The charge of a switch does not depend on the code, so one frame serves every code.
-    """
+def injected(frame, times, kc2):
+    """The switches' edges in a frame with no test step, each read from EDGE_BEFORE before its release
+    to EDGE_AFTER after it. The charge of a switch does not depend on the code, so one frame serves
+    every code."""
     tz1, tz2, tz3 = times
-    time = frame["time"]
-    jumps = []
-    for name, at in (("g1", tz1), ("g2", tz2), ("g3", tz3)):
-        jumps.append(model.value_at(time, frame[name], at + 2e-9) - model.value_at(time, frame[name], at - 0.5e-9))
-    return jumps
+    at = lambda name, when: model.value_at(frame["time"], frame[name], when)
+    jump = lambda name, release: at(name, release + model.EDGE_AFTER) - at(name, release - model.EDGE_BEFORE)
+    after_tz1 = (jump("o1", tz1), jump("g2", tz1))
+    g1 = at("g1", tz2 - model.EDGE_BEFORE)
+    at_tz2 = tuple(jump(name, tz2) for name in ("o1", "g2", "o2", "g3"))
+    e3 = jump("g3", tz3) - kc2 * jump("o2", tz3)
+    return model.Injection(after_tz1, g1, at_tz2, e3)
 
 
 def sampler_lag(frame):
@@ -273,7 +310,7 @@ def report(folder, netlist, vdd, temperature):
 
     # parameters
     frame = frames(folder)
-    chain, times, lag = build_chain(frame, vdd)
+    chain, times, lag, fits = build_chain(frame, vdd)
     density = kit_parameter(blocks_log, "v(capdensity)")
     growth = kit_parameter(blocks_log, "v(capgrowth)")
     pixel_cap = mim_capacitance(netlist, PIXEL_CAP, density, growth)
@@ -281,7 +318,7 @@ def report(folder, netlist, vdd, temperature):
 
     # residual offset against the code
     test_step = chain.step
-    switch_charge = injected(frame[DEFAULT_CODE], times[DEFAULT_CODE])
+    switch_charge = injected(frame[DEFAULT_CODE], times[DEFAULT_CODE], chain.kc2)
     residue = {}
     natural = {}
     for code in range(model.CODES):
@@ -320,6 +357,16 @@ def report(folder, netlist, vdd, temperature):
     print(f"gain1 = {chain.a1 * chain.kc1:.3f}")
     print(f"gain2 = {chain.a2 * chain.kc2:.3f}")
     print(f"alpha = {chain.alpha:.4f}")
+    for number, stage in ((1, chain.stage1), (2, chain.stage2)):
+        print(f"stage{number}_gain = {stage.gain:.3f}")
+        print(f"stage{number}_tau_ns = {stage.tau * 1e9:.3f}")
+        print(f"stage{number}_coupling = {stage.coupling:.3f}")
+    for number, loop in ((2, chain.autozero2), (3, chain.autozero3)):
+        print(f"autozero{number}_tau_ns = {loop.tau * 1e9:.3f}")
+    print(f"kc1_floating = {chain.kc1_floating:.4f}")
+    print(f"release_push_peak = {np.min(chain.release[1]):.4f}")
+    for name, rms in fits.items():
+        print(f"fit_{name}_rms_pct = {rms * 100:.3f}")
     print(f"droop_mv = {droop * 1e3:.4f}")
     print(f"inl_lsb = {np.max(np.abs(inl)):.4f}")
     print(f"dnl_lsb = {np.max(np.abs(dnl)):.4f}")

@@ -26,65 +26,193 @@ def after(start, tau):
     return np.where(TIME >= start, 1 - np.exp(-(TIME - start) / tau), 0.0)
 
 
-def single_pole_chain(tau, step=-5e-3, a1=8.0, kc1=0.75, a2=8.0, kc2=0.75, alpha=0.25):
-    """Stages of one pole tau, and next stages whose auto-zero cancels at once."""
-    step_time, pixel_time = 20e-9, 120e-9
-    stage1_az = frame(g1=np.where(TIME >= step_time, step, 0.0), o1=step * a1 * after(step_time, tau))
-    pixel = 1e-3
-    stage2_az = frame(g1=np.where(TIME >= pixel_time, pixel, 0.0), o1=pixel * a1 * after(pixel_time, tau),
-                      o2=pixel * a1 * kc1 * a2 * after(pixel_time, tau))
-    return model.Chain((a1, kc1, a2, kc2, alpha), stage1_az, stage2_az, step_time, pixel_time,
-                       step_time + 99e-9, pixel_time + 99e-9)
+NS = 1e-9
+
+
+def one_pole_chain(tau1=10 * NS, tau2=10 * NS, step=-5e-3, a1=8.0, kc=0.75, a2=8.0, alpha=0.25):
+    """Stages of one pole each, no couplings, and auto-zero loops that cancel at once."""
+    instant = model.AutoZero(kc, 0.01 * NS)
+    still = (np.array([0.0, 1e-6]), np.zeros(2))
+    step_shape = (TIME, np.ones_like(TIME))
+    return model.Chain(model.Stage(a1, tau1), instant, (kc, 0.0), model.Stage(a2, tau2), instant, still,
+                       (a1, kc, a2, kc, alpha), step_shape, step)
+
+
+def cascade_residue(tau1, tau2, held, passed):
+    """Residue of a unit step through two one-pole stages, per -E / alpha.
+
+    Stage 1 has exp(-t2 / tau1) of its response to go at TZ2, which passes through both poles, and
+    stage 3 keeps what the cascade still has to do at TZ3."""
+    cascade = (tau1 * math.exp(-passed / tau1) - tau2 * math.exp(-passed / tau2)) / (tau1 - tau2)
+    return math.exp(-held / tau1) * cascade
 
 
 # Residue of the test step
 
-def test_single_pole_residue_is_step_times_two_exponentials():
-    tau = 10e-9
-    chain = single_pole_chain(tau)
-    times = (0.0, 10e-9 + 0.5e-9, 20.5e-9)
-    residue = model.test_step_residue(chain, chain.step, times, 0.5e-9)
-    # -step / alpha = 20 mV, cancelled twice over 10 ns each
-    assert residue == pytest.approx(20e-3 * math.exp(-2), rel=0.02)
+@pytest.mark.parametrize("tau1, tau2", [(10 * NS, 5 * NS), (5 * NS, 10 * NS)])
+def test_two_pole_cascade_has_known_residue(tau1, tau2):
+    chain = one_pole_chain(tau1, tau2)
+    times = (0.0, 10 * NS, 25 * NS)
+    residue = model.test_step_residue(chain, chain.step, times, 0.0)
+    # -step / alpha = 20 mV
+    assert residue == pytest.approx(20e-3 * cascade_residue(tau1, tau2, 10 * NS, 15 * NS), rel=0.02)
 
 
 def test_residue_falls_with_the_delay():
-    chain = single_pole_chain(10e-9)
-    short = model.test_step_residue(chain, chain.step, (0.0, 10e-9, 20e-9), 0.0)
-    long = model.test_step_residue(chain, chain.step, (0.0, 40e-9, 80e-9), 0.0)
+    chain = one_pole_chain()
+    short = model.test_step_residue(chain, chain.step, (0.0, 10 * NS, 20 * NS), 0.0)
+    long = model.test_step_residue(chain, chain.step, (0.0, 40 * NS, 80 * NS), 0.0)
     assert long < short / 100
 
 
 def test_step_frozen_at_once_is_not_cancelled():
-    chain = single_pole_chain(10e-9)
+    chain = one_pole_chain()
     residue = model.test_step_residue(chain, chain.step, (0.0, 0.0, 0.0), 0.0)
     assert residue == pytest.approx(20e-3, rel=0.02)
 
 
 def test_residue_keeps_the_sign_of_the_step():
-    rising = single_pole_chain(10e-9, step=5e-3)
-    falling = single_pole_chain(10e-9, step=-5e-3)
-    times = (0.0, 10e-9, 20e-9)
+    rising = one_pole_chain(step=5e-3)
+    falling = one_pole_chain(step=-5e-3)
+    times = (0.0, 10 * NS, 20 * NS)
     up = model.test_step_residue(rising, rising.step, times, 0.0)
     down = model.test_step_residue(falling, falling.step, times, 0.0)
     assert up == pytest.approx(-down, rel=1e-6)
     assert down > 0
 
 
+def test_push_at_release_moves_the_late_part():
+    chain = one_pole_chain()
+    times = (0.0, 10 * NS, 25 * NS)
+    plain = model.test_step_residue(chain, chain.step, times, 0.0)
+    # the load steps by a tenth at the release and recovers over 5 ns
+    chain.release = (TIME, -0.1 * np.exp(-TIME / (5 * NS)))
+    slowed = model.test_step_residue(chain, chain.step, times, 0.0)
+    chain.release = (TIME, 0.1 * np.exp(-TIME / (5 * NS)))
+    hastened = model.test_step_residue(chain, chain.step, times, 0.0)
+    assert slowed > plain * 1.02
+    assert slowed - plain == pytest.approx(plain - hastened, rel=1e-6)
+
+
+def injection(after_tz1=(0.0, 0.0), g1=0.0, at_tz2=(0.0, 0.0, 0.0, 0.0), e3=0.0):
+    return model.Injection(after_tz1, g1, at_tz2, e3)
+
+
 def test_no_injection_no_offset():
-    chain = single_pole_chain(10e-9)
-    assert model.injection_residue(chain, (0.0, 0.0, 0.0), (0.0, 10e-9, 20e-9)) == 0.0
+    chain = one_pole_chain()
+    assert model.injection_residue(chain, injection(), (0.0, 10 * NS, 20 * NS)) == 0.0
 
 
 def test_stage3_injection_is_divided_by_the_gain():
-    chain = single_pole_chain(10e-9)
-    offset = model.injection_residue(chain, (0.0, 0.0, 36e-3), (0.0, 10e-9, 20e-9))
+    chain = one_pole_chain()
+    offset = model.injection_residue(chain, injection(e3=36e-3), (0.0, 10 * NS, 20 * NS))
     assert offset == pytest.approx(-36e-3 / (8 * 0.75 * 8 * 0.75 * 0.25), rel=1e-6)
+
+
+def test_stage2_injection_is_cancelled_by_stage3():
+    chain = one_pole_chain()
+    edges = model.EDGE_BEFORE + model.EDGE_AFTER
+    early = model.injection_residue(chain, injection(at_tz2=(0.0, 1e-3, 0.0, 0.0)), (0.0, 10 * NS, 10 * NS + edges))
+    late = model.injection_residue(chain, injection(at_tz2=(0.0, 1e-3, 0.0, 0.0)), (0.0, 10 * NS, 40 * NS + edges))
+    # frozen at once, E2 reaches the pixel divided by A1 kc alpha, and stage 2 settles with its pole
+    assert early == pytest.approx(-1e-3 / (8 * 0.75 * 0.25), rel=0.02)
+    assert late == pytest.approx(early * math.exp(-3.0), rel=0.03)
+
+
+def test_kick_on_stage1_output_decays_before_a_late_release():
+    # a kick on o1 decays with stage 1's pole, so stage 2 keeps exp(-t2 / tau1) of it
+    chain = one_pole_chain()
+    edges = model.EDGE_BEFORE + model.EDGE_AFTER
+    times = (0.0, 20 * NS + edges, 20 * NS + 2 * edges)
+    offset = model.injection_residue(chain, injection(after_tz1=(10e-3, 0.0)), times)
+    held = -10e-3 * math.exp(-2.0) * 0.75 / (8 * 0.75 * 0.25)
+    assert offset == pytest.approx(-held, rel=0.03)
+
+
+def test_held_stage1_input_is_amplified_when_frozen():
+    chain = one_pole_chain()
+    edges = model.EDGE_BEFORE + model.EDGE_AFTER
+    offset = model.injection_residue(chain, injection(g1=1e-3), (0.0, edges, 2 * edges))
+    assert offset == pytest.approx(-1e-3 / 0.25, rel=0.02)
 
 
 def test_tiny_test_step_fails():
     with pytest.raises(model.ModelError):
-        single_pole_chain(10e-9, step=1e-6)
+        one_pole_chain(step=1e-6)
+
+
+# Fits
+
+FIT_TIME = np.arange(0, 120 * NS, 0.1 * NS)
+
+
+def az_record(gain, tau, kz, tau_z):
+    """o1 and g2 of a one-pole stage with the next stage's auto-zero loop, for a unit step."""
+    t = FIT_TIME
+    o1 = gain * (1 - np.exp(-t / tau))
+    g2 = kz * gain * tau_z / (tau - tau_z) * (np.exp(-t / tau) - np.exp(-t / tau_z))
+    return o1, g2
+
+
+@pytest.mark.parametrize("tau, tau_z", [(2 * NS, 12 * NS), (12 * NS, 2 * NS)])
+def test_poles_recovered_in_either_order(tau, tau_z):
+    o1, g2 = az_record(7.5, tau, 0.7, tau_z)
+    stage, _ = model.fit_stage([(FIT_TIME, np.ones_like(FIT_TIME), np.zeros_like(FIT_TIME), o1)])
+    loop, _ = model.fit_autozero(FIT_TIME, o1, g2)
+    assert stage.tau == pytest.approx(tau, rel=0.02)
+    assert stage.gain == pytest.approx(7.5, rel=0.02)
+    assert loop.tau == pytest.approx(tau_z, rel=0.02)
+    assert loop.gain == pytest.approx(0.7, rel=0.02)
+
+
+def test_coupling_and_feedthrough_recovered():
+    g = np.where(FIT_TIME > 1 * NS, 1.0, 0.0)
+    g_next = 0.3 * (1 - np.exp(-FIT_TIME / (3 * NS))) * (FIT_TIME > 1 * NS)
+    known = model.Stage(6.0, 8 * NS, -0.05, 0.6)
+    stage, rms = model.fit_stage([(FIT_TIME, g, g_next, known.output(FIT_TIME, g, g_next))])
+    assert stage.coupling == pytest.approx(0.6, abs=0.02)
+    assert stage.feedthrough == pytest.approx(-0.05, abs=0.01)
+    assert rms < 1e-3
+
+
+def test_floating_coupling_recovered():
+    o1 = 1 - np.exp(-FIT_TIME / (5 * NS))
+    o2 = 8 * (1 - np.exp(-FIT_TIME / (12 * NS)))
+    kc, miller = model.fit_coupling(o1, o2, 0.8 * o1 - 0.02 * o2)
+    assert kc == pytest.approx(0.8, rel=1e-6)
+    assert miller == pytest.approx(-0.02, rel=1e-6)
+
+
+def test_fit_to_noise_does_not_converge():
+    noise = np.random.default_rng(1).normal(size=len(FIT_TIME))
+    with pytest.raises(model.ModelError):
+        model.fit_stage([(FIT_TIME, np.ones_like(FIT_TIME), np.zeros_like(FIT_TIME), noise)])
+    with pytest.raises(model.ModelError):
+        model.fit_autozero(FIT_TIME, np.cumsum(noise), noise)
+
+
+def test_fit_with_too_few_points_fails():
+    short = FIT_TIME[:10]
+    with pytest.raises(model.ModelError):
+        model.fit_stage([(short, np.ones_like(short), np.zeros_like(short), 1 - np.exp(-short / NS))])
+    with pytest.raises(model.ModelError):
+        model.fit_autozero(short, short, short)
+
+
+def test_release_push_of_a_settled_stage_is_zero():
+    stage = model.Stage(7.5, 5 * NS)
+    g = np.ones_like(FIT_TIME)
+    o = stage.output(FIT_TIME, np.where(FIT_TIME > 0, 1.0, 0.0), np.zeros_like(FIT_TIME))
+    time, push = model.release_push(stage, FIT_TIME, g, o, np.zeros_like(FIT_TIME), 60 * NS, 30 * NS)
+    assert time[0] == pytest.approx(0.0, abs=0.1 * NS)
+    assert np.max(np.abs(push)) < 1e-3
+
+
+def test_release_push_needs_an_output():
+    stage = model.Stage(7.5, 5 * NS)
+    zero = np.zeros_like(FIT_TIME)
+    with pytest.raises(model.ModelError):
+        model.release_push(stage, FIT_TIME, zero, zero, zero, 60 * NS, 30 * NS)
 
 
 # Gains from a sweep
@@ -104,7 +232,7 @@ def test_sweep_gain_needs_points():
 # Droop
 
 def test_droop_of_known_leak():
-    chain = single_pole_chain(10e-9)
+    chain = one_pole_chain()
     stage1, stage2, stage3 = model.droop(5e-12, 20e-6, 250e-15, 50e-15, chain)
     assert stage1 == pytest.approx(0.4e-3)
     assert stage2 == pytest.approx(5e-12 * 20e-6 / (50e-15 * 8 * 0.25))
