@@ -365,6 +365,10 @@ coarse and fine reading, 16 s for each fine pass alone), about 2 min 40 s in all
 switches' own steps, now end at 250 or 300 ns instead of 400 ns, at least 85 ns after their TZ3 at
 ss_hot; the run at ss_hot then took 2 min 32 s alone and printed every figure as before.
 
+The fitted model adds its fits and cascades to the Python part of each run. The whole report, run
+alone on a finished run's frames at tt, takes 2.9 s on one thread. The CI run of 15de35f, the first with it,
+took 27 min 44 s on eight cores, within the spread of the runs before it.
+
 The fullramp bench now runs at a 0.5 ns print step with breakpoints every 0.4 ns in the 4.8 ns after
 each strobe near its two crossings, strobes 8 to 24 of the window and 990 to 1010 of the full ramp,
 in place of a 0.2 ns step throughout. On the same netlists, four runs at once, it took 4 min 38 s

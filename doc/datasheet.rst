@@ -120,7 +120,8 @@ Figures
 -------
 
 Every value is the worst over the corners of its row, from the CI run of commit 0c73c22 (``.ci/run``
-on a clean clone with an empty HOME), except the last four rows, the drawn chain's, which are from
+on a clean clone with an empty HOME), except the model row, from the CI run of 15de35f (which printed
+every other row of the channel the same), and the last four rows, the drawn chain's, which are from
 ``signoff run signoff/chain.toml`` on the files of commit e5eed27, whose layout moved the bias lines
 away from the switch lines. The corners are the specification's five and fs_hot (fs, 1.98 V, 105 C);
 "at 1.62 V" or "at 1.98 V" marks a crossing of supply against process. The noise and fast-delay rows
@@ -212,8 +213,8 @@ are stretch rows, printed and missed.
      - routed autsac_ctrl, sky130hd
    * - Model minus transistors, TZ1 shift at codes 000, 010 and 100 (model)
      - within ±0.5 mV
-     - -0.30 mV
-     - ss_cold, code 000
+     - -0.12 mV
+     - ss_cold, code 010
      - error model against the schematic, autsac_channel
    * - Input noise, stretch (noise)
      - at most 400 uV
@@ -360,7 +361,7 @@ Figures of the error model
 --------------------------
 
 The error model (described in the error model document) prints these at every corner beside its row,
-from the same CI run. They bind nothing.
+from the CI run of 15de35f. They bind nothing.
 
 .. list-table::
    :header-rows: 1
@@ -371,17 +372,21 @@ from the same CI run. They bind nothing.
      - Corner
      - Source
    * - TZ1 shift at code 000
-     - 2.19 to 3.83 mV (transistors 2.4 to 3.8 mV)
+     - 2.38 to 3.91 mV (transistors 2.4 to 3.8 mV)
      - ff_cold, ss_hot
      - model; readings of autsac_channel
    * - TZ1 shift at code 001
-     - 0.23 to 0.32 mV
+     - 0.27 to 0.36 mV
      - fs_hot, ss_hot
      - model
    * - TZ1 shift at code 100
-     - under 0.001 mV
-     - every corner
+     - -0.09 to 0.04 mV
+     - ss_cold, fs_hot
      - model
+   * - Release time constants of stages 1 and 2, fitted
+     - 7.1 to 11.2 ns
+     - ff_cold, ss_hot
+     - model, from the block runs
    * - TZ3 shift
      - 18.03 to 22.65 mV
      - ff_hot, ss_hot
@@ -426,7 +431,7 @@ Release delay over the release time constant at every corner and code (schematic
 .. image:: residual.png
 
 The test step's shift on TZ1 against the delay code, from the model (lines) and from the channel's
-readings (dots), at every corner (CI run of 0c73c22). The readings move in steps of 0.1 mV.
+readings (dots), at every corner (CI run of 15de35f). The readings move in steps of 0.1 mV.
 
 .. image:: linearity.png
 

@@ -130,7 +130,7 @@ Findings of the review
      - logic: the self-checking bench flags ``en`` high during auto-zero, release or preset, and reports
        0 failures.
      - Met for the logic. The channel's TZ1 readings at code 100 are 0.0 mV at every corner, as the
-       model, which leaves kickback out, predicts (under 0.001 mV; model row, CI run of 0c73c22).
+       model, which leaves kickback out, predicts (within 0.09 mV; model row, CI run of 15de35f).
    * - R8
      - The delay reading takes a threshold with lag and a coarse phase, and reads 1 to 5 ns short.
      - medium
@@ -142,11 +142,13 @@ Findings of the review
    * - R9
      - A single-tau model cannot hold 0.5 mV at code 0.
      - medium
-     - The model uses stage 1's simulated release response with stage 2 in auto-zero, the response
-       with stages 1 and 2 released and stage 3 in auto-zero, gains from a slow sweep, and each code's
-       release times, all from block runs at the same corner (Error model).
-     - model: model minus transistors -0.30 mV at ss_cold, code 000, worst over every corner and the
-       codes 000, 010 and 100 (CI run of 0c73c22).
+     - The model fits each stage's gain, pole and couplings to block runs at the same corner (stage 1
+       with stage 2 in auto-zero and with stage 2 released, stage 2 with stage 3 in auto-zero), carries
+       the state at each release through the cascade, and takes gains from a slow sweep and each
+       code's release times from the stagger (Error model).
+     - model: model minus transistors -0.12 mV at ss_cold, code 010, worst over every corner and the
+       codes 000, 010 and 100 (CI run of 15de35f). On the drawn chain's extraction it misses at code
+       000 at ss_cold and ss_hot (design failures, The error model on the drawn chain).
      - Met.
    * - R10
      - If TSTEP falls before the stage-1 switch is off, stage 1 cancels the step itself and tz_ratio

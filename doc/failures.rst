@@ -620,3 +620,50 @@ remaining shortfall of about 0.2 mV lies in its treatment of the late part, not 
 The block runs first drove bpp through 1 kohm alone. With the sampler in place, which holds bpp on the
 pixel through its switch until TZ3 as in the channel, the test step's first jump on g1 and its
 settling are the channel's own.
+
+The error model on the drawn chain
+----------------------------------
+
+The model row holds on the schematic, but on the extraction of the drawn chain the first model missed
+at every corner, by up to -3.68 mV (ff_hot, code 000). Three models were run on the present
+extraction outside CI, on the block runs and readings of ``signoff sim benches/drawn.toml model``. The channel there reads a TZ1 shift of 10.2 mV at code 000 and 1.2 mV at code
+010 at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 24 32
+
+   * - Model
+     - Model minus transistors
+     - Cause
+   * - Each stage's gain, pole and couplings fitted from the block runs, the state at TZ2 carried
+       through stages 1 and 2 in cascade, with the push that stage 2's release puts on o1; the
+       switches' charge as steps E1 to E3 on the stage inputs, as before (the model's report on the
+       frames and readings of a model bench run on the extraction at tt)
+     - -2.02 mV at code 000, -0.50 mV at code 010
+     - the test step's part now follows the block run, but on the drawn chain the switch lines kick
+       o1 by about 9 mV at TZ1 and o2 by about 30 mV at TZ2, each decaying with its stage's pole,
+       so E1 read 2 ns after TZ1 (0.18 mV) was mostly the kick's tail and the switches' part at
+       code 000 came out -0.89 mV where frames 0 and 4 give +1.58 mV
+   * - The same with each switch edge read as the jumps of o1, g2, o2 and g3 over it and settled
+       through the same cascade (commit 15de35f, ``make drawn DRAWN=model`` at every corner)
+     - met at tt (0.33 mV), ff_hot, ff_cold and fs_hot (worst -0.34 mV); missed at code 000 at
+       ss_cold (+2.31 mV) and ss_hot (+1.48 mV), codes 010 and 100 met everywhere
+     - see below
+   * - The threshold shift taken through stage 2's own transfer from the slow sweep instead of its
+       gain near balance (trial at ss_cold on the same frames, not kept)
+     - +2.22 mV at code 000, ss_cold
+     - stage 2's gain rises with the signal (7.4 near balance, 9.7 at 20 mV), and at the decision
+       the ramp has pulled it back near balance, so the large-signal transfer moves the result by
+       under 0.1 mV
+
+A block run at ss_cold on the extraction (the model's block deck at code 000 with the test step and
+without it, outside CI) shows where the miss lies. Up to TZ3 the model follows the block run within
+7 %: per unit step, the stage-3 input error that the run leaves is 9.27 and the model's 8.67, the
+model being low. Referred by the sweep's gains, the block run's error and the switches' part (1.29 mV
+from frames 0 and 4) give about 11 mV, but the channel's reading is 9.2 mV. So at 1.62 V the channel
+reads a residue about a fifth smaller than the chain's state at TZ3 predicts, and the model cannot
+follow it from the block runs that it has. What happens between TZ3 and the decision in the channel
+(the sampler's switch to the ramp and the coarse and fine passes of the reading) was not taken apart.
+The schematic meets the row at every corner (worst -0.12 mV at ss_cold, code 010, same runs), where
+the residue at code 000 is a third as large.

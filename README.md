@@ -35,7 +35,9 @@ chain, the error model, the RTL, or the logic routed by OpenROAD. "CI, 0c73c22" 
 commit (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, last lines `SIGNOFF PASS` for the
 channel's configuration and `SIGNOFF OPEN` for the chain's, 33 min 33 s on eight cores, of which 5 min
 55 s went to a planted fault that has since been aimed at a shorter bench). Every figure that the CI
-runs of edcafaa, 8733f55 and b43d8df also printed was the same there. "chain.toml, e5eed27" is
+runs of edcafaa, 8733f55 and b43d8df also printed was the same there. The model row is from the CI
+run of 15de35f (2026-12-26, 27 min 44 s, the same last lines), the first with the fitted error model;
+every other figure of the channel's configuration printed there was the same as in 0c73c22. "chain.toml, e5eed27" is
 `signoff run signoff/chain.toml` on the files of that commit, whose layout moved the bias lines away
 from the switch lines (last line `SIGNOFF OPEN`, its planted fault caught). The design review table
 gives the figures of each bench. The corners are the specification's five and fs_hot (fs, 1.98 V, 105
@@ -48,8 +50,11 @@ ss_hot against 40), the default stagger (3.35 release tau at ff_hot against 5) a
 stages 1 and 2 (3.84 and 3.60 at ff_hot against 5), while its offset (-1.76 mV at ff_hot, 30
 samples), tz_ratio (at most 1.32 %), tz3_shift, code error (2.7 LSB) and release margin hold: a
 whole `signoff run` of `signoff/autsac.toml` with the chain's layout key on the files of e5eed27,
-not kept. There the error model misses its row (-3.68 mV at code 000, ff_hot), and one mismatch
-sample of 50 reads an offset change over supply of 0.6 mV against 0.5. So the channel's rows below
+not kept. There one mismatch sample of 50 reads an offset change over supply of 0.6 mV against 0.5.
+The error model, run on that extraction at every corner (`make drawn DRAWN=model` on the files of
+15de35f), meets its row at tt, ff_hot, ff_cold and fs_hot and misses it at code 000 at ss_cold
+(+2.31 mV) and ss_hot (+1.48 mV); the design failures (The error model on the drawn chain) give the
+attempts and what was found. So the channel's rows below
 still come from the schematic, whose gain chain carries no wiring; the design failures (The drawn
 chain's wiring slows the stages) give the figures and the attempts, and `signoff/pending` the open
 rows.
@@ -71,7 +76,7 @@ rows.
 | Setup slack of the logic (flow_setup) | at least 0 ns | 3.932 ns | ss 1.60 V 100 C and ff 1.95 V -40 C, 5 % derate | routed autsac_ctrl, sky130hd | CI, 0c73c22 |
 | Hold slack of the logic (flow_hold) | at least 0 ns | 0.097 ns | the same | routed autsac_ctrl, sky130hd | CI, 0c73c22 |
 | Routing and antenna violations (flow_route) | 0 | 0 |  | routed autsac_ctrl, sky130hd | CI, 0c73c22 |
-| Model minus transistors, TZ1 shift at codes 000, 010, 100 (model) | within ±0.5 mV | -0.30 mV | ss_cold, code 000 | error model against the schematic, autsac_channel | CI, 0c73c22 |
+| Model minus transistors, TZ1 shift at codes 000, 010, 100 (model) | within ±0.5 mV | -0.12 mV | ss_cold, code 010 | error model against the schematic, autsac_channel | CI, 15de35f |
 | Input noise, stretch (noise) | at most 400 uV | 814.6 uV, missed | ss_hot | schematic, autsac_stage, estimate from .noise plus kT/C | CI, 0c73c22 |
 | Decision delay, stretch (delay_fast) | at most 20 ns | 37.09 ns, missed | fs_hot | schematic, autsac_channel | CI, 0c73c22 |
 | Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | -1 | tt, ff_hot | schematic, autsac_channel with the logic | CI, 0c73c22 |
@@ -150,7 +155,7 @@ runs `make test`.
 | `layout/` | `autsac_chain.tcl`, the Magic script that draws the gain chain from the kit's device generators and wires it by hand-placed paths |
 | `cells/` | one hand-written SPICE subcircuit a block: `autsac_bias`, `autsac_sampler`, `autsac_chain` with `autsac_stage`, `autsac_stagger` with `autsac_delay` and `autsac_schmitt`, `autsac_latch`, and `autsac_channel`, which wires them |
 | `rtl/` | `autsac_ctrl.sv`, the conversion control and 10-bit counter |
-| `model/` | the error model (`autsac_model.py`, numpy) and its bench (`bench.py`), which runs the block runs and the channel's readings at a corner and prints the model's figures |
+| `model/` | the error model (`autsac_model.py`, numpy and scipy) and its bench (`bench.py`), which runs the block runs and the channel's readings at a corner and prints the model's figures |
 | `flow/` | the control logic's OpenROAD flow: its configuration and constraints, `run.sh`, which runs the flow and its timing report (`report.tcl`), and `figures.py`, which prints the flow's figures |
 | `benches/` | ngspice decks named after the figures they print, the testbench parts that they share (`channel_tb.spice`, `reading_tb.spice`, `reading_control.spice`), the model's block runs and readings (`model_blocks.sp`, `model_readings.spice`), the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
 | `signoff/` | the locked limits (`autsac.limits.toml`, copied by `make lock`), the configurations `autsac.toml` and `chain.toml`, and `pending` |
