@@ -2,7 +2,8 @@
 
 * The deck gives the pixel, ramp and tester pins, and the start pulses p1 to p4.
 * The logic starts a conversion at each start pulse, sampled at a rising clock edge P. Strobe 0 is
-* 56 clocks after P, and the preset phase, in which the ramp may move to a window start, begins 52 clocks after P.
+* 56 clocks after P, and a strobe follows at every clock edge from there. The preset phase, in which
+* the ramp may move to a window start, begins 52 clocks after P.
 .param vref_v=1.2
 
 * Supplies and references
@@ -25,10 +26,10 @@ vstart start 0 pwl(0 0 {p1-8n} 0 {p1-7.9n} {vdd} {p1+5n} {vdd} {p1+5.1n} 0
 + {p4-8n} 0 {p4-7.9n} {vdd} {p4+5n} {vdd} {p4+5.1n} 0)
 alogic_in [clk rst start dout] [dclk drst dstart ddout] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-actrl [dclk drst dstart ddout] [daz dsamp den dramp dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl
+actrl [dclk drst dstart ddout] [daz dsamp den dramp dvalid dhalf dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/autsac_ctrl_cosim.vvp"]
-alogic_out [daz dsamp den dramp dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
-+ [laz lsamp len ramp_run valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] logic_out
+alogic_out [daz dsamp den dramp dvalid dhalf dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [laz lsamp len ramp_run valid half c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * Output drivers of the logic

@@ -59,7 +59,7 @@ alterparam ideal3 = $ideal3
 alterparam ideal4 = $ideal4
 reset
 
-save v(vdd) v(clk) v(en) v(dout) v(vramp) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
+save v(vdd) v(clk) v(en) v(dout) v(vramp) v(valid) v(half) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
 + v(c1) v(c0) v(az) v(xdut.bpp) i(vdd)
 tran 0.2n 7530n
 set wr_singlescale
@@ -70,6 +70,7 @@ let en = v(en)
 let dout = v(dout)
 let ramp = v(vramp)
 let valid = v(valid)
+let half = v(half)
 let c9 = v(c9)
 let c8 = v(c8)
 let c7 = v(c7)
@@ -83,7 +84,7 @@ let c0 = v(c0)
 let az = v(az)
 let bpp = v(xdut.bpp)
 let idd = -i(vdd)
-wrdata conversions.txt clk en dout ramp valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 az bpp idd
+wrdata conversions.txt clk en dout ramp valid half c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 az bpp idd
 echo "setup vdd $&vdd_v vref 1.2 period 1.9e-6 first 3e-8"
 echo "conversion ideal $ideal1"
 echo "conversion ideal $ideal2"

@@ -22,16 +22,16 @@ cramp_line vramp 0 100f
 
 * Time-step pacing
 * The transient runs at a 0.5 ns print step, which also caps the time step, with a breakpoint every
-* 0.4 ns in the 4.8 ns after each strobe near a crossing (strobes 8 to 24 of the window and 990 to
-* 1010 of the full ramp), as the reading benches do after every strobe. Each source gives four
-* corners 0.4 ns apart a clock, and three of them 1.6 ns apart cover the 4.8 ns.
+* 0.4 ns in the 4.8 ns after each strobe of either edge near a crossing (strobes 8 to 24 of the window
+* and 990 to 1010 of the full ramp), as the reading benches do after every strobe. Each source gives
+* four corners 0.4 ns apart a half clock, and three of them 1.6 ns apart cover the 4.8 ns.
 .param win_pace={p1+1120n-0.25n+8*20n} full_pace={p2+1120n-0.25n+990*20n}
-vpacew0 pacew0 0 pulse(0 1 {win_pace} 0.4n 0.4n 0.4n 20n 17)
-vpacew1 pacew1 0 pulse(0 1 {win_pace+1.6n} 0.4n 0.4n 0.4n 20n 17)
-vpacew2 pacew2 0 pulse(0 1 {win_pace+3.2n} 0.4n 0.4n 0.4n 20n 17)
-vpacef0 pacef0 0 pulse(0 1 {full_pace} 0.4n 0.4n 0.4n 20n 21)
-vpacef1 pacef1 0 pulse(0 1 {full_pace+1.6n} 0.4n 0.4n 0.4n 20n 21)
-vpacef2 pacef2 0 pulse(0 1 {full_pace+3.2n} 0.4n 0.4n 0.4n 20n 21)
+vpacew0 pacew0 0 pulse(0 1 {win_pace} 0.4n 0.4n 0.4n 10n 34)
+vpacew1 pacew1 0 pulse(0 1 {win_pace+1.6n} 0.4n 0.4n 0.4n 10n 34)
+vpacew2 pacew2 0 pulse(0 1 {win_pace+3.2n} 0.4n 0.4n 0.4n 10n 34)
+vpacef0 pacef0 0 pulse(0 1 {full_pace} 0.4n 0.4n 0.4n 10n 42)
+vpacef1 pacef1 0 pulse(0 1 {full_pace+1.6n} 0.4n 0.4n 0.4n 10n 42)
+vpacef2 pacef2 0 pulse(0 1 {full_pace+3.2n} 0.4n 0.4n 0.4n 10n 42)
 rpacew0 pacew0 0 1k
 rpacew1 pacew1 0 1k
 rpacew2 pacew2 0 1k
@@ -50,7 +50,7 @@ vts0 tsel0 0 0
 set ideal = 1000.4
 alterparam ideal = $ideal
 reset
-save v(vdd) v(clk) v(en) v(dout) v(vramp) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
+save v(vdd) v(clk) v(en) v(dout) v(vramp) v(valid) v(half) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
 + v(c1) v(c0) v(xdut.xchain.g2p) v(xdut.xchain.g2n) v(xdut.xchain.g3p) v(xdut.xchain.g3n)
 tran 0.5n 23560n
 set wr_singlescale
@@ -61,6 +61,7 @@ let en = v(en)
 let dout = v(dout)
 let ramp = v(vramp)
 let valid = v(valid)
+let half = v(half)
 let c9 = v(c9)
 let c8 = v(c8)
 let c7 = v(c7)
@@ -71,7 +72,7 @@ let c3 = v(c3)
 let c2 = v(c2)
 let c1 = v(c1)
 let c0 = v(c0)
-wrdata conversions.txt clk en dout ramp valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+wrdata conversions.txt clk en dout ramp valid half c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 * From strobe 0 of the full ramp (p2 + 1120 ns) to about code 950, as the input is near 1000
 meas tran held_peak max v(xdut.xchain.g2p) from=3050n to=22100n
 meas tran held_peak_n max v(xdut.xchain.g2n) from=3050n to=22100n

@@ -10,9 +10,13 @@ let number = 0
 let top = 0
 let level = 0
 let first_level = 0
-let fine_stop = 1150e-9 + 41.5 * 20e-9
+let fine_stop = 1150e-9 + 21.5 * 20e-9
 let coarse_counts = 20
 let coarse_stop = 1150e-9 + (coarse_counts + 1) * 20e-9
+let strobe = 0
+let read_at = 0
+let ones = 0
+let first_index = -1
 
 foreach select $selects
   let number = number + 1
@@ -30,25 +34,39 @@ foreach select $selects
   if $fine_only[$&number] = 1
     let top = first_level + 2e-3
   else
-    * coarse pass, 1 mV a clock over 20 mV about the pixel
+    * coarse pass, 1 mV a clock over 20 mV about the pixel, paced, first of four ones in a row
     let top = vpix_v + coarse_counts * 0.5e-3
     alterparam top = $&top
     alterparam step = 1m
     alterparam fall = $&coarse_counts
-    alterparam pace_shift = 1
+    alterparam pace_shift = 0
     reset
     tran 1n $&coarse_stop
     let half = v(vdd)[0] / 2
-    meas tran coarse when v(dout)=$&half rise=1 from=1150n
-    let index = floor((coarse - 1150e-9) / 20e-9)
-    let level = top - index * 1e-3
+    let strobe = 0
+    let ones = 0
+    let first_index = -1
+    while strobe < 2 * coarse_counts
+      let read_at = 1150e-9 + strobe * 10e-9 + 8e-9
+      meas tran bit find v(dout) at=$&read_at
+      if bit > half
+        let ones = ones + 1
+      else
+        let ones = 0
+      end
+      if ones = 4 and first_index < 0
+        let first_index = strobe - 3
+      end
+      let strobe = strobe + 1
+    end
+    let level = top - first_index * 0.5e-3
     let top = level + 3e-3
   end
 
-  * fine pass, 0.1 mV a clock over 4 mV
+  * fine pass, 0.1 mV a strobe over 4 mV
   alterparam top = $&top
-  alterparam step = 0.1m
-  alterparam fall = 40
+  alterparam step = 0.2m
+  alterparam fall = 20
   alterparam pace_shift = 0
   reset
   tran 0.5n $&fine_stop
@@ -58,7 +76,7 @@ foreach select $selects
   meas tran step_after find v(xdut.tstep) at=1100n
   if number = 1
     meas tran fine when v(dout)=$&half rise=1 from=1150n
-    let first_level = top - floor((fine - 1150e-9) / 20e-9) * 0.1e-3
+    let first_level = top - floor((fine - 1150e-9) / 10e-9) * 0.1e-3
   end
   let clk = v(clk)
   let en = v(en)

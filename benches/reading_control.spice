@@ -14,10 +14,14 @@ let top = 0
 let half = 0
 let level = 0
 let first_level = 0
-let fine_stop = 1150e-9 + 41.5 * 20e-9
+let fine_stop = 1150e-9 + 21.5 * 20e-9
 let coarse_counts = $coarse_counts
 let coarse_stop = 1150e-9 + (coarse_counts + 1) * 20e-9
 let follow = $follow
+let strobe = 0
+let read_at = 0
+let ones = 0
+let first_index = -1
 
 strcmp supply_mode $vary supply
 strcmp temperature_mode $vary temperature
@@ -37,35 +41,51 @@ foreach condition $conditions
   alterparam vpix_v = $&vpix_v
 
   if follow = 1 and number > 1
-    * One fine pass, 0.1 mV a clock over 4 mV about the first reading
+    * One fine pass, 0.1 mV a strobe over 4 mV about the first reading
     let top = first_level + 2e-3
   else
     * Coarse pass, 1 mV a clock over coarse_counts about the pixel
     * A threshold outside this window gives no crossing here, or a fine pass that is pinned or never
-    * crosses, and either is an error. The pass runs at 1 ns without pacing, because the fine window
-    * has a margin of 1 mV below and 2 mV above, and a latch decision a count early or late stays inside.
+    * crosses, and either is an error. The pass runs at 1 ns with the pacing after each strobe. Its
+    * crossing is the first of four strobes in a row that returned 1, because a coarse step has been
+    * seen to give a lone wrong decision near the threshold, and the fine window has a margin of 1 mV
+    * below and 2 mV above.
     let top = vpix_v + coarse_counts * 0.5e-3
     alterparam top = $&top
     alterparam step = 1m
     alterparam fall = $&coarse_counts
-    alterparam pace_shift = 1
+    alterparam pace_shift = 0
     reset
     if $temperature_mode = 0
       option temp = $condition
     end
     tran 1n $&coarse_stop
     let half = v(vdd)[0] / 2
-    meas tran coarse when v(dout)=$&half rise=1 from=1150n
-    let index = floor((coarse - 1150e-9) / 20e-9)
-    let level = top - index * 1e-3
+    let strobe = 0
+    let ones = 0
+    let first_index = -1
+    while strobe < 2 * coarse_counts
+      let read_at = 1150e-9 + strobe * 10e-9 + 8e-9
+      meas tran bit find v(dout) at=$&read_at
+      if bit > half
+        let ones = ones + 1
+      else
+        let ones = 0
+      end
+      if ones = 4 and first_index < 0
+        let first_index = strobe - 3
+      end
+      let strobe = strobe + 1
+    end
+    let level = top - first_index * 0.5e-3
 
-    * Fine pass, 0.1 mV a clock over 4 mV about the coarse crossing
+    * Fine pass, 0.1 mV a strobe over 4 mV about the coarse crossing
     let top = level + 3e-3
   end
 
   alterparam top = $&top
-  alterparam step = 0.1m
-  alterparam fall = 40
+  alterparam step = 0.2m
+  alterparam fall = 20
   alterparam pace_shift = 0
   reset
   if $temperature_mode = 0
@@ -82,7 +102,7 @@ foreach condition $conditions
   let ramp = v(vramp)
   if follow = 1 and number = 1
     meas tran fine when v(dout)=$&half rise=1 from=1150n
-    let first_level = top - floor((fine - 1150e-9) / 20e-9) * 0.1e-3
+    let first_level = top - floor((fine - 1150e-9) / 10e-9) * 0.1e-3
   end
   wrdata reading{$&number}.txt clk en dout ramp
   echo "reading number $&number condition $condition vpix $&vpix_v vdd $&vdd_v step_before $&step_before step_after $&step_after"

@@ -1,7 +1,7 @@
 * Autsac channel testbench for threshold readings, sequenced by the bench
-* The sequence is the control logic's, with strobe 0 at 1150 ns. The ramp rests at VREF, moves to its
-* window start inside the preset phase and falls by step a clock for fall counts, then rises by step a
-* clock for rise counts.
+* The sequence is the control logic's, with strobe 0 at 1150 ns and a strobe at each clock edge from
+* there. The ramp rests at VREF, moves to its window start inside the preset phase and falls by step a
+* clock for fall counts, then rises by step a clock for rise counts.
 
 .param vref_v=1.2 vpix_v=0.7 top=0.732 step=1m fall=64 rise=0
 .param tsel1=0 tsel0=0 dcode2=1 dcode1=0 dcode0=0
@@ -56,15 +56,15 @@ xbuf_en len en vdd 0 tb_buffer
 * Time-step pacing
 * The fine passes run at a 0.5 ns print step, which also caps the time step. At that step alone the
 * latch decides wrongly with up to 18 mV on the stage-3 outputs, so this source puts a breakpoint every
-* 0.4 ns in the 8 ns after each strobe, from strobe 0 on. It drives only its own resistor. The corners
-* start 0.25 ns before a strobe, so none falls on a corner of another source: two corners a rounding
-* error apart stopped a run with a time step too small. A coarse pass sets pace_shift to 1 s, which
-* moves the pacing past its end.
+* 0.4 ns in the 6.4 ns after each strobe of either edge, from strobe 0 on. It drives only its own
+* resistor. The corners start 0.25 ns before a strobe, so none falls on a corner of another source:
+* two corners a rounding error apart stopped a run with a time step too small. A run that needs no
+* pacing sets pace_shift to 1 s, which moves the pacing past its end.
 .param pace_shift=0 pace0={strobe0-0.25n+pace_shift}
 vpace pace 0 pwl(0 0 {pace0} 0 {pace0+0.4n} 1 {pace0+0.8n} 0 {pace0+1.2n} 1 {pace0+1.6n} 0
 + {pace0+2.0n} 1 {pace0+2.4n} 0 {pace0+2.8n} 1 {pace0+3.2n} 0 {pace0+3.6n} 1 {pace0+4.0n} 0
 + {pace0+4.4n} 1 {pace0+4.8n} 0 {pace0+5.2n} 1 {pace0+5.6n} 0 {pace0+6.0n} 1 {pace0+6.4n} 0
-+ {pace0+6.8n} 1 {pace0+7.2n} 0 {pace0+7.6n} 1 {pace0+8.0n} 0 {pace0+20n} 0) r={pace0}
++ {pace0+10n} 0) r={pace0}
 rpace pace 0 1k
 
 * Device under test

@@ -4,26 +4,64 @@
 * clock input buffer
 XMPC1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, one gate load for the logic
 XMNC1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
-XMPC2 clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, drives only the enable latch and the strobe gate
+XMPC2 clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, drives the delay line and the pulse gate
 XMNC2 clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
 
-* enable latch, open while clk is low
-* An enable that rises while clk is high waits here for the next low phase, so it can never make a strobe of its own.
-XMPE1 enp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, logic speed is ample
-XMPE2 enlb clki enp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
-XMNE2 enlb clkb enn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
-XMNE1 enn1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
-XMPF1 enp2 enl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, keeper only
-XMPF2 enlb clkb enp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
-XMNF2 enlb clki enn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
-XMNF1 enn2 enl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
-XMPE3 enl enlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
-XMNE3 enl enlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+* delay line for the strobe pulse
+* The latch is strobed by a pulse after each clock edge, clki xor a delayed clki, and reset for the rest
+* of each half clock. The pulse must outlast the slowest decision at every corner and end well inside the
+* 10 ns half clock: 2.2 ns at ff_cold, 4.0 ns at tt, 7.5 ns at ss_cold.
+* Two inverters whose pull-up is a long PMOS with its gate on vss (rail-gated, starved, always on), so
+* each slow edge is a rising one at a current that follows the process and the supply as the decision
+* does, and every clock edge passes exactly one slow edge (rising clk: d2; falling clk: d1), so both
+* pulses are equal. The long device's source stays on vdd, so only its drain side of the channel is
+* cycled (about 1 uA a stage at tt). A stacked pair of long devices (l = 2 x 10) gave a false internal
+* node at -23 V, and a long NMOS footer needs the 8 to 20 um bin, whose Pclm is negative at ss. Once the
+* pulse gate has seen the slow node cross, a keeper enabled by the pulse's end completes the rise, which
+* ends the crossing current of the gate.
+XMPL1 d1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ starved pull-up
+XMND1 d1 clki vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ fast fall
+XMPK1 dk1 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ keeper, off while XMND1 is on
+XMPI1 dj1 d2 dk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ keeper, off at the falling edge until d1 has passed stage 2, before the pulse has risen
+XMPJ1 d1 pulse dj1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ keeper, on at the pulse end
+XMPL2 d2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ starved pull-up
+XMND2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ fast fall
+XMPK2 dk2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ keeper, off while XMND2 is on
+XMPJ2 d2 pulse dk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ keeper, on at the pulse end
 
-* strobe gate and driver
-XMPS1 strobeb clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+* pulse gate: pulse = not (clki d2 + clkb d1), high from either clock edge until the line has followed it
+XMPX1 px clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMPX2 px d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMPX3 pulse clkb px vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMPX4 pulse d1 px vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNX1 pulse clki nx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNX2 nx1 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNX3 pulse clkb nx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNX4 nx2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMPX5 pulseb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNX5 pulseb pulse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+
+* enable latch, open only between pulses
+* EN moves at a falling edge. It passes a slow inverter, so it reaches this latch after that edge's
+* pulse has closed it; it is taken up when the pulse ends, so it can never make or cut a strobe half-way,
+* and the first strobe after EN rises is the next rising edge.
+XMPE0 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ slow, so that an enable moved at a falling edge arrives after that edge's pulse has closed the latch
+XMNE0 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ slow, as XMPE0
+XMPE1 enp1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMPE2 enl pulse enp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNE2 enl pulseb enn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNE1 enn1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMPF1 enp2 enlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, keeper only
+XMPF2 enl pulseb enp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNF2 enl pulse enn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNF1 enn2 enlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMPE3 enlb enl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNE3 enlb enl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+
+* strobe gate and driver: the pulse in place of the clock
+XMPS1 strobeb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
 XMPS2 strobeb enl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
-XMNS1 strobeb clki ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
+XMNS1 strobeb pulse ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
 XMNS2 ns1 enl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
 XMPS3 strobe strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ twice minimum for the tail and four reset gates, about 5 fF
 XMNS3 strobe strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, the falling edge only resets
@@ -32,11 +70,24 @@ XMNS3 strobe strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.
 * The strong-arm pair kicks its gates by half a volt at every strobe and reset. Fed straight from stage 3,
 * that kick pumped charge onto the held stage-3 inputs (about 2 mV a clock there, 6 mV at the input), so
 * the latch is fed through this small diode-loaded pair, which takes the kick on its own outputs.
-XMPT ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ one 2 uA unit of the bias mirror
-XMPP pren inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small gate, so little of the kick couples back through Cgd
-XMPN prep inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMPP
-XMPLP prep prep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode load, gain near 2; low threshold keeps the latch pair's gates near 1 V at ss_cold, 1.62 V
-XMPLN pren pren vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMPLP
+XMPT1 ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ one 2 uA unit of the bias mirror
+XMPT2 ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ second unit: 4 uA, so the outputs recover from each decision's kick within the half clock
+XMPP pren inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small gate, so little of the kick couples back through Cgd
+XMPN prep inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to XMPP
+XMPLP prep prep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode load at 2 uA, gain near 2; low threshold keeps the latch pair's gates near 1 V at ss_cold, 1.62 V
+XMPLN pren pren vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to XMPLP
+
+* kick cancellers
+* At each reset the latch pair's channels empty as its drains and tail return to vdd, and the gates
+* (the preamplifier outputs) jumped up by about 0.43 V at tt. That cut the diode loads off, so the outputs
+* came back only on the pair's 2 uA over the rest of the half clock, and the decision's differential
+* residue (about 10 mV after regeneration) with them: 1.3 mV was still there at the next strobe and a held
+* 0.1 mV input was decided opposite to the last decision at every strobe. Each canceller is an lvt MOS
+* capacitor from an output to the strobe: its channel forms as the strobe falls (the reset), pulling its
+* output down as the pair's channel pushes it up, and empties as the strobe rises, as the pair's forms.
+* With them the jump is about 0.08 V and the residue at the next strobe about 0.16 mV.
+XMKP strobe prep strobe vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the pair's w l, for its twice larger swing past threshold; w = 2 overshoots at the strobe (+0.3 V) and draws more from the strobe driver; w = 1 costs 1.45 uA at tt
+XMKN strobe pren strobe vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMKP, so the cancellation is common mode
 
 * strong-arm latch
 * With standard-threshold devices the cross-coupled pair needs Vtn + |Vtp|, about 1.6 V at ss and
@@ -50,7 +101,7 @@ XMLNP xp xn dp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58
 XMLNN xn xp dn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMLNP
 XMLPP xp xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low threshold, as XMLNP
 XMLPN xn xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to XMLPP
-XMRXP xp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, resets in the low clock phase of 10 ns
+XMRXP xp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, resets in what is left of the half clock after the pulse, 2.5 ns at ss_cold
 XMRXN xn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ matched to XMRXP
 XMRDP dp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, resets the input drains so no memory carries over
 XMRDN dn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ matched to XMRDP

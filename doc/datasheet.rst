@@ -41,7 +41,7 @@ Pins
      - 2 uA into the bias diode; every current of the channel is a ratio of it
    * - clk
      - digital in
-     - 50 MHz; the latch is strobed on its rising edge while en is high
+     - 50 MHz; the latch is strobed on both edges while en is high
    * - az, samp, en
      - digital in
      - from the control logic: auto-zero, pixel tracking, strobe enable
@@ -53,10 +53,10 @@ Pins
      - test step: 00 and 11 off, 01 on TZ1, 10 on TZ3; changed only while az is high
    * - dout
      - digital out
-     - the latched decision, valid 5 ns after a rising clk
+     - the latched decision, valid 5 ns after either clk edge and held until the next
 
 The control logic (``autsac_ctrl``, synthesisable SystemVerilog) has the ports clk, rst_n, start, dout,
-az, samp, en, ramp_run, code[9:0] and valid.
+az, samp, en, ramp_run, code[9:0], half and valid.
 
 Conversion and timing
 ---------------------
@@ -88,11 +88,18 @@ A start request, sampled on a rising clock edge, runs four phases of fixed lengt
    * - count
      - up to 1024
      - en, ramp_run
-     - the ramp falls 1 mV a clock and the latch is strobed on every rising edge
+     - the ramp falls 1 mV a clock and the latch is strobed on both edges
 
-en and ramp_run change on falling clock edges. The decision of strobe k arrives at edge k + 1, and the
-logic stores k, the index of the first strobe that returned 1; with no crossing the code saturates at
-1023. A whole conversion over the full ramp takes 1080 clocks, 21.6 us.
+The strobes come at half counts: rising edge k and the falling edge half a clock later. Each strobe is a
+short pulse from the clock edge, a little longer than the slowest decision, and the latch is reset for
+the rest of the half clock, so one latch and one preamplifier serve both edges. en and ramp_run change
+on falling clock edges, and the latch takes a new en only between its pulses, so strobe 0 is the first
+rising edge with en high. The logic catches dout in two bare flops, on the falling edge for the rising
+strobe and on the next rising edge for the falling strobe, and acts on both a clock later. It stores the
+first strobe that returned 1 as code[9:0] = k with half = 0 for the rising strobe and half = 1 for the
+falling one; with no crossing it saturates at code 1023 with half = 1. The 11-bit value 2 code + half
+keeps every decision, and code[9:0] alone is the specification's 10-bit code. A whole conversion over
+the full ramp takes 1080 clocks, 21.6 us.
 
 The pixel and the ramp reach the stage-1 input through one capacitor, Cpix: its bottom plate tracks
 vpix in auto-zero and carries the ramp after the release, while Cramp, of the same size, keeps its

@@ -667,3 +667,38 @@ follow it from the block runs that it has. What happens between TZ3 and the deci
 (the sampler's switch to the ramp and the coarse and fine passes of the reading) was not taken apart.
 The schematic meets the row at every corner (worst -0.12 mV at ss_cold, code 010, same runs), where
 the residue at code 000 is a third as large.
+
+A latch strobed at both edges remembered its last decision
+----------------------------------------------------------
+
+With the latch strobed at both clock edges and reset for the rest of each half clock, the reset of
+the latch pair pushed both preamplifier outputs up by about 0.43 V at tt (latch bench). That cut the
+diode loads off, so the outputs recovered only on the pair's own current, and about 1.3 mV of the last
+decision's residue was still there at the next strobe. A held input of 0.1 mV was then decided against
+the last decision at every strobe at tt (1 mV was still right). An input alternating in sign every half
+clock did not show it, because such a memory helps an alternating input, so the latch_alternate bench
+also holds one sign over 12 strobes (row ``latch_held``). An lvt MOS capacitor (w = 1 um, l = 1 um) from
+each preamplifier output to the strobe now cancels the push, leaving about 0.08 V and 0.16 mV at the
+next strobe, and the preamplifier runs at 4 uA. A canceller of w = 2 um overshot by 0.3 V at the strobe.
+
+Strobe pulse delay line first cuts
+----------------------------------
+
+The strobe pulse needs a delay that tracks the decision over the corners at little current. A long
+NMOS footer needs the 8 to 20 um length bin, whose operating point failed at ss (a negative Pclm; an
+l = 20 um device read 474 uA at ss_hot), while a w = 0.42 um, l = 7.5 um one still drew 7 uA. Two long
+PMOS devices in series left a floating inner node that the simulator put at -23 V. Slow edges into a
+plain squaring inverter cost about 5 uA of crossing current. Each stage of the line is now one long PMOS
+pull-up (l = 20 um, gate on vss) against a minimum NMOS pull-down, so each clock edge passes exactly one
+slow edge, and a keeper enabled by the end of the pulse finishes the slow rise. The line still draws
+about 4.6 uA at tt, most of it the long devices' channel charge (latch bench, idd with and without it).
+
+Coarse passes misread with both edges strobed
+---------------------------------------------
+
+With strobes at both edges, the coarse passes of the reading benches, which ran at a 1 ns step without
+pacing, saw lone wrong latch decisions near the threshold, so some fine windows were placed wrongly and
+their readings failed (5 of 150 offset samples at ff_cold, and readings of tztest, the model and the
+delay bench). The crossing had been taken at the first 1, so one wrong 1 moved the window. The coarse
+passes now keep the pacing after each strobe, read DOUT 8 ns after every strobe, and take the first of
+four strobes in a row that returned 1.

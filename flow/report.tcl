@@ -21,6 +21,17 @@ foreach corner {slow fast} {
 }
 report_checks -path_delay max -corner slow -format full_clock_expanded -digits 3
 report_checks -path_delay min -corner fast -format full_clock_expanded -digits 3
+
+# dout into the flop on each clock edge
+# Each capture is half a clock after the strobe it reads (the falling-edge flop takes the rising
+# strobe's decision and the rising-edge flop the falling strobe's), so the paths are selected by capture
+# edge. Selecting by the launching edge through the dout net crashes this OpenROAD build.
+foreach edge {rise fall} {
+    report_checks -path_delay max -corner slow -from [get_ports dout] -${edge}_to [get_clocks clk] \
+        -format full_clock_expanded -digits 3
+    report_checks -path_delay min -corner fast -from [get_ports dout] -${edge}_to [get_clocks clk] \
+        -format full_clock_expanded -digits 3
+}
 set antenna [check_antennas]
 puts "antenna_nets = $antenna"
 puts "setup_slack_ns = [format %.3f $setup]"

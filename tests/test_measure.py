@@ -10,7 +10,7 @@ import fullramp
 import reading
 import waveforms
 
-NAMES = ["clk", "en", "dout", "ramp", "valid"] + [f"c{bit}" for bit in range(9, -1, -1)]
+NAMES = ["clk", "en", "dout", "ramp", "valid", "half"] + [f"c{bit}" for bit in range(9, -1, -1)]
 
 
 def write_conversion(path, **options):
@@ -28,12 +28,21 @@ def test_crossings_known_times():
     assert measure.crossings(time, value, 0.5, -1) == pytest.approx([5 / 3], abs=1e-3)
 
 
-def test_strobes_need_en():
+def test_strobes_on_both_edges_need_en():
     time = np.arange(0, 200e-9, 0.1e-9)
     en = np.where(time > 95e-9, 1.8, 0.0)
     edges = measure.strobes(time, waveforms.clock(time), en, 1.8)
+    assert edges[:3] == pytest.approx([110e-9, 120e-9, 130e-9], abs=0.2e-9)
+    assert len(edges) == 9
+
+
+def test_falling_edge_that_raises_en_is_no_strobe():
+    time = np.arange(0, 200e-9, 0.1e-9)
+    en = np.where(time > 100.05e-9, 1.8, 0.0)
+    edges = measure.strobes(time, waveforms.clock(time), en, 1.8)
     assert edges[0] == pytest.approx(110e-9, abs=0.2e-9)
-    assert len(edges) == 5
+    en = np.where(time > 99.5e-9, 1.8, 0.0)
+    assert measure.strobes(time, waveforms.clock(time), en, 1.8)[0] == pytest.approx(110e-9, abs=0.2e-9)
 
 
 # Threshold readings
@@ -41,11 +50,21 @@ def test_strobes_need_en():
 def test_threshold_known_level(tmp_path):
     path = tmp_path / "reading.txt"
     index = write_conversion(path, top=0.732, slope=1e-3, threshold=0.7003)
-    assert index == 32
+    assert index == 64
     table = measure.load(path, ["time", "clk", "en", "dout", "ramp"])
     found, level = measure.threshold(table, 1.8)
-    assert found == 32
+    assert found == 64
     assert level == pytest.approx(0.700, abs=2e-5)
+
+
+def test_threshold_on_a_falling_strobe(tmp_path):
+    path = tmp_path / "reading.txt"
+    index = write_conversion(path, top=0.732, slope=1e-3, threshold=0.7008)
+    assert index == 63
+    table = measure.load(path, ["time", "clk", "en", "dout", "ramp"])
+    found, level = measure.threshold(table, 1.8)
+    assert found == 63
+    assert level == pytest.approx(0.7005, abs=2e-5)
 
 
 def test_threshold_follows_slope(tmp_path):
@@ -53,7 +72,7 @@ def test_threshold_follows_slope(tmp_path):
     write_conversion(path, top=0.732, slope=2e-3, threshold=0.7003)
     table = measure.load(path, ["time", "clk", "en", "dout", "ramp"])
     found, level = measure.threshold(table, 1.8)
-    assert found == 16
+    assert found == 32
     assert level == pytest.approx(0.700, abs=2e-5)
 
 
@@ -74,12 +93,40 @@ def test_missing_crossing_fails(tmp_path):
         measure.threshold(table, 1.8)
 
 
-def test_window_code_checks_the_logic_code(tmp_path):
+def test_window_code_on_each_edge(tmp_path):
     path = tmp_path / "conversion.txt"
     write_conversion(path, top=0.732, slope=1e-3, threshold=0.7003)
-    assert measure.window_code(path, 1.8, 0, 1, 436) == 468
+    assert measure.window_code(path, 1.8, 0, 1, 436) == 2 * 436 + 64
+    write_conversion(path, top=0.732, slope=1e-3, threshold=0.7008)
+    assert measure.window_code(path, 1.8, 0, 1, 436) == 2 * 436 + 63
+
+
+def test_window_code_checks_the_logic_code(tmp_path):
+    path = tmp_path / "conversion.txt"
     write_conversion(path, top=0.732, slope=1e-3, threshold=0.7003, code=33)
-    with pytest.raises(measure.MeasureError, match="logic stored 33"):
+    with pytest.raises(measure.MeasureError, match="logic stored code 33 half 0"):
+        measure.window_code(path, 1.8, 0, 1, 436)
+
+
+def test_window_code_checks_the_half_bit_both_ways(tmp_path):
+    path = tmp_path / "conversion.txt"
+    write_conversion(path, top=0.732, slope=1e-3, threshold=0.7003, half=1)
+    with pytest.raises(measure.MeasureError, match="half 1, latch first returned 1 at strobe 32 rising"):
+        measure.window_code(path, 1.8, 0, 1, 436)
+    write_conversion(path, top=0.732, slope=1e-3, threshold=0.7008, half=0)
+    with pytest.raises(measure.MeasureError, match="half 0, latch first returned 1 at strobe 31 falling"):
+        measure.window_code(path, 1.8, 0, 1, 436)
+
+
+def test_garbled_half_bit_fails(tmp_path):
+    path = tmp_path / "conversion.txt"
+    time, columns, _ = waveforms.conversion(0.0, top=0.732, slope=1e-3, threshold=0.7008)
+    columns["half"] = np.full_like(time, 0.9)
+    waveforms.write(path, time, columns, NAMES)
+    with pytest.raises(measure.MeasureError, match="between levels"):
+        measure.window_code(path, 1.8, 0, 1, 436)
+    waveforms.write(path, time, columns, [name for name in NAMES if name != "half"])
+    with pytest.raises(measure.MeasureError, match="no column half"):
         measure.window_code(path, 1.8, 0, 1, 436)
 
 
@@ -98,15 +145,26 @@ def test_window_past_the_end_saturates(tmp_path):
     top = 1.2 - 0.992
     time, columns, _ = waveforms.conversion(0.0, top=top, slope=1e-3, threshold=1.2 - 1.0404, stop=1900e-9)
     waveforms.write(path, time, columns, NAMES)
-    assert measure.window_code(path, 1.8, 0, 1, 992) == 1023
+    assert measure.window_code(path, 1.8, 0, 1, 992) == 2047
 
 
 def test_decision_after_the_last_strobe_saturates(tmp_path):
     path = tmp_path / "conversion.txt"
     top = 1.2 - 0.992
     index = write_conversion(path, top=top, slope=1e-3, threshold=1.2 - 1.0236, stop=2000e-9)
-    assert index == 32
-    assert measure.window_code(path, 1.8, 0, 1, 992) == 1023
+    assert index == 64
+    assert measure.window_code(path, 1.8, 0, 1, 992) == 2047
+
+
+def test_decision_at_the_last_falling_strobe(tmp_path):
+    path = tmp_path / "conversion.txt"
+    top = 1.2 - 0.992
+    index = write_conversion(path, top=top, slope=1e-3, threshold=1.2 - 1.0234, stop=2000e-9)
+    assert index == 63
+    assert measure.window_code(path, 1.8, 0, 1, 992) == 2047
+    write_conversion(path, top=top, slope=1e-3, threshold=1.2 - 1.0234, stop=2000e-9, half=0)
+    with pytest.raises(measure.MeasureError, match="logic stored code 31 half 0"):
+        measure.window_code(path, 1.8, 0, 1, 992)
 
 
 def test_window_short_of_the_end_without_crossing_fails(tmp_path):
@@ -126,6 +184,20 @@ def test_pinned_window_fails_unless_it_starts_at_vref(tmp_path):
 
 
 # Currents and settling
+
+def test_phase_edges_known_times(tmp_path):
+    path = tmp_path / "phases.txt"
+    time = np.arange(0, 2e-6, 0.1e-9)
+    az = np.where((time > 50e-9) & (time < 690e-9), 1.8, 0.0)
+    en = np.where(time > 1140e-9, 1.8, 0.0)
+    waveforms.write(path, time, {"az": az, "en": en}, ["az", "en"])
+    assert measure.phase_edges(path, 1.8, 0, 2e-6) == pytest.approx((50e-9, 1140e-9), abs=0.2e-9)
+    with pytest.raises(measure.MeasureError, match="en never rose"):
+        measure.phase_edges(path, 1.8, 0, 1e-6)
+    waveforms.write(path, time, {"az": en, "en": az}, ["az", "en"])
+    with pytest.raises(measure.MeasureError, match="en rose before az"):
+        measure.phase_edges(path, 1.8, 0, 2e-6)
+
 
 def test_mean_current_known_answer(tmp_path):
     path = tmp_path / "current.txt"
@@ -269,9 +341,40 @@ def test_worst_delay_in_both_orders():
               {"index": 67, "phase": 10e-9, "wait": 27e-9},
               {"index": 67, "phase": 5e-9, "wait": 31e-9},
               {"index": 66, "phase": 2.5e-9, "wait": 24e-9}]
-    assert delay.worst_delay(trials) == (31e-9, 5e-9)
+    assert delay.worst_delay(trials) == (31e-9, 5e-9, 67)
     trials[1]["wait"], trials[2]["wait"] = 31e-9, 27e-9
-    assert delay.worst_delay(trials) == (31e-9, 10e-9)
+    assert delay.worst_delay(trials) == (31e-9, 10e-9, 67)
+
+
+def bisections(rising_wait, falling_wait):
+    return [{"edge": 0, "index": 66, "phase": 0, "wait": 20e-9},
+            {"edge": 0, "index": 67, "phase": 5e-9, "wait": falling_wait},
+            {"edge": 0, "index": 66, "phase": 2.5e-9, "wait": 19e-9},
+            {"edge": 1, "index": 67, "phase": 10e-9, "wait": 20e-9},
+            {"edge": 1, "index": 68, "phase": 15e-9, "wait": rising_wait},
+            {"edge": 1, "index": 67, "phase": 12.5e-9, "wait": 19e-9}]
+
+
+def test_worst_over_edges_in_both_orders(tmp_path, capsys):
+    assert delay.worst_over_edges(bisections(25e-9, 22e-9)) == {"rising": (25e-9, 15e-9), "falling": (22e-9, 5e-9)}
+    lines = [" ".join(["trial"] + [f"{key} {value}" for key, value in trial.items()])
+             for trial in bisections(22e-9, 25e-9)]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    delay.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "td_rising_ns = 22.00" in out
+    assert "td_falling_ns = 25.00" in out
+    assert "td_ns = 25.00" in out
+
+
+def test_bisections_on_one_edge_fail():
+    trials = bisections(25e-9, 22e-9)
+    for trial in trials[3:]:
+        trial["index"] -= 1
+    with pytest.raises(measure.MeasureError, match="both bisections slipped onto a falling strobe"):
+        delay.worst_over_edges(trials)
+    with pytest.raises(measure.MeasureError, match="expected 0 and 1"):
+        delay.worst_over_edges(bisections(25e-9, 22e-9)[:3])
 
 
 def test_worst_delay_rejects_a_far_slip():
@@ -300,22 +403,24 @@ def test_convert_known_codes(tmp_path, capsys):
     parts.append((time, columns))
     time = np.concatenate([part[0] for part in parts])
     columns = {name: np.concatenate([part[1][name] for part in parts]) for name in NAMES}
-    columns["az"] = np.where((time > start + 1e-9) & (time < start + 640e-9), 1.8, 0.0)
+    columns["az"] = np.where(((time > first + 20e-9) & (time < first + 660e-9))
+                             | ((time > start + 1e-9) & (time < start + 640e-9)), 1.8, 0.0)
     release = start + 640e-9
     settling = np.exp(-np.clip(time - release - 100e-9, 0, None) / 10e-9)
     columns["bpp"] = np.where(time < release + 100e-9, 0.7, 1.2 + 0.1 * settling)
-    columns["idd"] = np.full_like(time, 20e-6)
+    # 30 uA from az rising to en rising (1090 ns), 20 uA while counting
+    columns["idd"] = np.where(time < first + 1110e-9, 30e-6, 20e-6)
     waveforms.write(tmp_path / "conversions.txt", time, columns, NAMES + ["az", "bpp", "idd"])
     lines = ["setup vdd 1.8 vref 1.2 period 1.9e-6 first 3e-8"] + [f"conversion ideal {ideal}" for ideal in ideals + [1040.4]]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     convert.main(str(tmp_path))
     out = capsys.readouterr().out
-    assert "code = 101\ncode_err_lsb = 0.70" in out
-    assert "code = 501\ncode_err_lsb = 0.40" in out
-    assert "code = 901\ncode_err_lsb = 0.60" in out
+    assert "code = 100\nhalf = 1\ncode_err_lsb = -0.30\nvalue11 = 201\nvalue11_err_counts = 0.40" in out
+    assert "code = 501\nhalf = 0\ncode_err_lsb = 0.40\nvalue11 = 1002\nvalue11_err_counts = 0.80" in out
+    assert "code = 900\nhalf = 1\ncode_err_lsb = -0.40\nvalue11 = 1801\nvalue11_err_counts = 0.20" in out
     assert out.count("code_err_lsb") == 3
-    assert "idd_ua = 22.00" in out
-    assert "window_start = 992\nsat_code = 1023" in out
+    assert "idd_ua = 22.51" in out
+    assert "window_start = 992\nsat_code = 1023\nsat_half = 1" in out
     assert "release_used_ns = 169.1" in out
 
 
@@ -327,7 +432,7 @@ def test_fullramp_known_codes(tmp_path, capsys):
     threshold = 1.2 - ideal * 1e-3
     window, window_columns, _ = waveforms.conversion(first, top=1.2 - 0.984, slope=1e-3, threshold=threshold,
                                                      strobe0=1120e-9, stop=full)
-    whole, whole_columns, _ = waveforms.conversion(full, top=1.2, slope=1e-3, threshold=threshold - 1e-3,
+    whole, whole_columns, _ = waveforms.conversion(full, top=1.2, slope=1e-3, threshold=threshold - 2e-3,
                                                    strobe0=1120e-9, stop=full + 22000e-9)
     time = np.concatenate([window, whole])
     columns = {name: np.concatenate([window_columns[name], whole_columns[name]]) for name in NAMES}
@@ -335,9 +440,9 @@ def test_fullramp_known_codes(tmp_path, capsys):
     (tmp_path / "run.log").write_text(f"setup vdd 1.8 ideal {ideal} first 3e-8 full 1.93e-6\n")
     fullramp.main(str(tmp_path))
     out = capsys.readouterr().out
-    assert "window_start = 984\nwindow_code = 1001\nfull_code = 1002" in out
+    assert "window_start = 984\nwindow_code = 1000\nfull_code = 1002" in out
     assert "full_err_lsb = 1.60" in out
-    assert "code_diff = 1" in out
+    assert "code_diff = 2" in out
 
 
 def test_fullramp_without_its_log_fails(tmp_path):

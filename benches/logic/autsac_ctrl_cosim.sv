@@ -5,10 +5,10 @@
 
 module autsac_ctrl_cosim (
     input  logic [3:0]  inputs,
-    output logic [14:0] outputs
+    output logic [15:0] outputs
 );
 
-    logic       az, samp, en, ramp_run, valid;
+    logic       az, samp, en, ramp_run, half, valid;
     logic [9:0] code;
 
     autsac_ctrl ctrl (
@@ -21,9 +21,10 @@ module autsac_ctrl_cosim (
         .en       (en),
         .ramp_run (ramp_run),
         .code     (code),
+        .half     (half),
         .valid    (valid)
     );
 
-    assign outputs = {az, samp, en, ramp_run, valid, code};
+    assign outputs = {az, samp, en, ramp_run, valid, half, code};
 
 endmodule

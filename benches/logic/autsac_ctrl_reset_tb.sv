@@ -8,7 +8,7 @@ module autsac_ctrl_reset_tb;
     logic       rst_n;
     logic       start;
     logic       dout;
-    logic       az, samp, en, ramp_run, valid;
+    logic       az, samp, en, ramp_run, half, valid;
     logic [9:0] code;
 
     autsac_ctrl dut (.*);
@@ -16,15 +16,15 @@ module autsac_ctrl_reset_tb;
     always #10 clk = ~clk;
 
     function automatic int unknown_bits();
-        logic [14:0] outputs;
+        logic [15:0] outputs;
         int count = 0;
-        outputs = {az, samp, en, ramp_run, code, valid};
+        outputs = {az, samp, en, ramp_run, valid, half, code};
         foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
         return count;
     endfunction
 
     initial begin
-        int unknown = 0;
+        static int unknown = 0;
 
         // start and dout stay unknown while reset is held
         rst_n = 1'bx;

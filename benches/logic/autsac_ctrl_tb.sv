@@ -4,42 +4,66 @@
 
 module autsac_ctrl_tb;
 
-    localparam real PERIOD = 20.0;
-    localparam int  NEVER  = 100000;
+    localparam real PERIOD      = 20.0;
+    localparam int  NEVER       = 100000;
+    localparam int  HALF_COUNTS = 2048;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       dout = 1'b0;
-    logic       az, samp, en, ramp_run, valid;
+    logic       az, samp, en, ramp_run, half, valid;
     logic [9:0] code;
 
-    int failures = 0;
-    int crossing = NEVER;
-    int strobe_index = -1;
-    int strobes_seen = 0;
+    int  failures = 0;
+    int  crossing = NEVER;
+    int  lone_one = NEVER;
+    real decide_ns = 3.0;
+    int  strobe_index = -1;
+    int  strobes_seen = 0;
 
     autsac_ctrl dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // Latch model: decides on every rising edge with en high, cleared while en is low
-    always @(posedge clk) begin
+    // d_cosim wrapper on the same inputs, which must give the same outputs in its fixed order
+    logic [15:0] cosim_outputs;
+
+    autsac_ctrl_cosim cosim (.inputs({clk, rst_n, start, dout}), .outputs(cosim_outputs));
+
+    always @(clk) begin
+        #2;
+        if (cosim_outputs !== {az, samp, en, ramp_run, valid, half, code})
+            flag($sformatf("cosim wrapper gives %b against %b", cosim_outputs,
+                           {az, samp, en, ramp_run, valid, half, code}));
+    end
+
+    // Decision of the strobe at half count h (2 k for rising edge k, 2 k + 1 for the falling edge after it)
+    function automatic logic decision(input int h);
+        return h >= crossing || h == lone_one;
+    endfunction
+
+    // Latch model
+    // A strobe fires at either clock edge if en was high before that edge, and its decision appears
+    // decide_ns later and is held until the next one. The strobe reads en in the active region, before
+    // the control logic's own update at the same edge.
+    always @(clk) begin
         if (en) begin
             strobe_index = strobe_index + 1;
             strobes_seen = strobes_seen + 1;
-            dout <= #3 (strobe_index >= crossing);
+            dout <= #(decide_ns) decision(strobe_index);
         end
     end
 
+    // A low en puts the latch to rest, which clears dout after the last strobe's decision.
     always @(negedge en) begin
         strobe_index = -1;
-        dout <= #1 1'b0;
+        dout <= #(decide_ns + 1.0) 1'b0;
     end
 
     task automatic flag(input string what);
         failures++;
-        $display("FAIL at %0t: %s", $time, what);
+        if (failures <= 20) $display("FAIL at %0t: %s", $time, what);
     endtask
 
     // en and ramp_run move only while clk is low
@@ -53,11 +77,33 @@ module autsac_ctrl_tb;
         if (rst_n && en && (az || samp)) flag("en high during auto-zero");
     end
 
+    // Reference model: the first strobe that returned 1, else code 1023 with half 1
+    task automatic expected(output int expected_code, output logic expected_half);
+        expected_code = 1023;
+        expected_half = 1'b1;
+        for (int h = 0; h < HALF_COUNTS; h++) begin
+            if (decision(h)) begin
+                expected_code = h / 2;
+                expected_half = h % 2;
+                return;
+            end
+        end
+    endtask
+
     // One conversion against the reference sequence
-    task automatic convert(input int target, input int expected_code);
-        int cycles;
+    task automatic convert(input int target, input int lone = NEVER, input real delay_ns = 3.0);
+        int   cycles;
+        int   expected_code;
+        logic expected_half;
+        int   expected_strobes;
+        string name;
 
         crossing = target;
+        lone_one = lone;
+        decide_ns = delay_ns;
+        expected(expected_code, expected_half);
+        name = $sformatf("crossing at half count %0d", target);
+        if (lone != NEVER) name = $sformatf("%s with a lone 1 at %0d", name, lone);
         strobes_seen = 0;
         @(negedge clk) start = 1'b1;
         @(posedge clk) #1;
@@ -82,57 +128,79 @@ module autsac_ctrl_tb;
         if (cycles != 24) flag($sformatf("strobe 0 came %0d clocks after auto-zero, expected 24", cycles));
 
         wait (valid === 1'b1 || !rst_n);
-        if (code !== 10'(expected_code))
-            flag($sformatf("crossing at strobe %0d gave code %0d, expected %0d", target, code, expected_code));
+        if (code !== 10'(expected_code) || half !== expected_half)
+            flag($sformatf("%s: code %0d half %b, expected %0d half %b", name, code, half,
+                           expected_code, expected_half));
         @(negedge clk);
         @(negedge clk);
         if (en) flag("en still high after the code was stored");
 
-        // The decision of strobe k is stored at strobe k + 1, and with no crossing the count stops
-        // after strobe 1024, so the code saturates instead of wrapping.
-        if (strobes_seen != expected_code + 2)
-            flag($sformatf("crossing at strobe %0d took %0d strobes, expected %0d", target, strobes_seen, expected_code + 2));
+        // The pair of strobe k is read at rising edge k + 2 and en falls at the next falling edge, so
+        // both strobes of k + 1 and k + 2 fire too. The count stops after the falling strobe of 1023
+        // whatever the decisions, so the ramp never runs past the 1024 counts.
+        expected_strobes = 2 * (expected_code + 3);
+        if (expected_strobes > HALF_COUNTS) expected_strobes = HALF_COUNTS;
+        if (strobes_seen != expected_strobes)
+            flag($sformatf("%s took %0d strobes, expected %0d", name, strobes_seen, expected_strobes));
     endtask
 
     initial begin
-        int seed = 7;
+        static int seed = 7;
+        static int crossings[16] = '{0, 1, 2, 3, 126, 127, 1000, 1001,
+                                     2042, 2043, 2044, 2045, 2046, 2047, 2048, NEVER};
         int target;
-        int list[11] = '{0, 1, 2, 63, 64, 500, 1021, 1022, 1023, 1024, NEVER};
 
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         @(negedge clk);
 
-        foreach (list[i]) convert(list[i], (list[i] > 1023) ? 1023 : list[i]);
+        // First and last strobes of the window on both edges, then saturation
+        foreach (crossings[i]) convert(crossings[i]);
 
         // Back-to-back conversions, the second crossing earlier than the first
-        convert(700, 700);
-        convert(5, 5);
+        convert(1401);
+        convert(10);
+
+        // A lone 1 on one edge, the other edge of that count returning 0
+        convert(900, 301);
+        convert(900, 300);
+        convert(NEVER, 2047);
+        convert(NEVER, 2046);
+        convert(NEVER, 0);
+
+        // Decisions just after the strobe edge and at the latest the timing allows
+        convert(555, NEVER, 1.0);
+        convert(556, NEVER, 1.0);
+        convert(555, NEVER, 8.0);
+        convert(556, NEVER, 8.0);
+        convert(800, 233, 8.0);
+        convert(800, 233, 1.0);
 
         repeat (20) begin
-            target = $urandom(seed) % 1100;
+            target = $urandom(seed) % 2200;
             seed = seed + 1;
-            convert(target, (target > 1023) ? 1023 : target);
+            convert(target);
         end
 
         // Reset in the middle of a count phase
-        crossing = 600;
+        crossing = 1200;
+        lone_one = NEVER;
         @(negedge clk) start = 1'b1;
         @(posedge en);
         start = 1'b0;
         repeat (100) @(posedge clk);
         #3 rst_n = 1'b0;
         #1;
-        if (az || samp || en || ramp_run || valid) flag("outputs not cleared by reset");
+        if (az || samp || en || ramp_run || valid || half || code != 0) flag("outputs not cleared by reset");
         @(negedge clk) rst_n = 1'b1;
-        convert(42, 42);
+        convert(85);
 
         $display("failures = %0d", failures);
         $finish;
     end
 
     initial begin
-        #(PERIOD * 60000);
+        #(PERIOD * 100000);
         flag("time-out");
         $display("failures = %0d", failures);
         $finish;

@@ -9,6 +9,11 @@ import numpy as np
 LAST_CODE = 1023
 WINDOW_LEAD = 16
 WINDOW_COUNTS = 32
+CLOCK = 20e-9
+
+# DOUT is read this many clocks after each strobe, whichever edge: past the latch's slowest decision
+# and before the next strobe half a clock later.
+DECISION_READ = 0.4
 
 
 class MeasureError(Exception):
@@ -65,12 +70,21 @@ def sample(time, value, at):
 
 
 def strobes(time, clk, en, vdd):
-    """Rising clock edges with en high."""
-    edges = crossings(time, clk, vdd / 2, +1)
-    return edges[sample(time, en, edges) > vdd / 2]
+    """Clock edges of either direction with en high, from the first rising one on.
+
+    en moves at a falling edge, which the latch does not strobe with the new level, so a falling edge
+    ahead of the first rising edge with en high is never a strobe.
+    """
+    rising = crossings(time, clk, vdd / 2, +1)
+    falling = crossings(time, clk, vdd / 2, -1)
+    rising = rising[sample(time, en, rising) > vdd / 2]
+    if len(rising) == 0:
+        return rising
+    falling = falling[(falling > rising[0]) & (sample(time, en, falling) > vdd / 2)]
+    return np.sort(np.concatenate((rising, falling)))
 
 
-def first_one(time, dout, strobe_times, vdd, settle):
+def first_one(time, dout, strobe_times, vdd, settle=DECISION_READ * CLOCK):
     """Index of the first strobe whose decision, read settle seconds after it, is 1."""
     if len(strobe_times) == 0:
         raise MeasureError("no strobe with en high")
@@ -82,7 +96,7 @@ def first_one(time, dout, strobe_times, vdd, settle):
 
 
 def logic_code(time, bits, valid, vdd):
-    """Code held by the control logic once valid has risen; bits are listed MSB first."""
+    """Word held by the control logic once valid has risen; bits are listed MSB first."""
     rises = crossings(time, valid, vdd / 2, +1)
     if len(rises) == 0:
         raise MeasureError("valid never rose")
@@ -104,15 +118,15 @@ def window(table, start, stop):
     return {name: column[inside] for name, column in table.items()}
 
 
-def threshold(table, vdd, period=20e-9):
-    """The ramp at the first strobe that returned 1, and that strobe's index.
+def threshold(table, vdd):
+    """The ramp at the first strobe that returned 1, and that strobe's index in half counts.
 
     A reading whose first strobe already returns 1, or that never crosses, is an error, so that a
     window's end is never reported as a threshold.
     """
     time = table["time"]
     edges = strobes(time, table["clk"], table["en"], vdd)
-    index = first_one(time, table["dout"], edges, vdd, 0.8 * period)
+    index = first_one(time, table["dout"], edges, vdd)
     if index == 0:
         raise MeasureError("first strobe already returned 1 (reading pinned at window start)")
     return index, float(sample(time, table["ramp"], edges[index]))
@@ -123,34 +137,51 @@ def window_start(ideal):
     return min(max(math.floor(ideal) - WINDOW_LEAD, 0), LAST_CODE + 1 - WINDOW_COUNTS)
 
 
-def window_code(path, vdd, start, stop, first_code, period=20e-9):
-    """Code of a conversion whose ramp starts at first_code: first_code plus the first strobe that
-    returned 1, saturated at 1023 as the counter is.
+def window_code(path, vdd, start, stop, first_code):
+    """11-bit value (2 code + half) of a conversion whose ramp starts at first_code: twice first_code
+    plus the half count of the first strobe that returned 1, saturated at 2047 as the counter is.
 
-    Strobes past code 1023 count as no crossing. No crossing reads 1023 only when the strobes reach
-    code 1023, and a first strobe that already returned 1 is an error unless the ramp starts at VREF.
-    Where the code lies inside the range, the code that the logic stored must equal the strobe count.
+    Strobes past the falling one of code 1023 count as no crossing. No crossing reads 2047 only when the
+    strobes reach that last one, and a first strobe that already returned 1 is an error unless the ramp
+    starts at VREF. Where the value lies inside the range, the code and half bit that the logic stored
+    must equal the strobe count.
     """
     bits = [f"c{index}" for index in range(9, -1, -1)]
-    table = window(load(path, ["time", "clk", "en", "dout", "ramp", "valid"] + bits), start, stop)
+    table = window(load(path, ["time", "clk", "en", "dout", "ramp", "valid", "half"] + bits), start, stop)
     time = table["time"]
     edges = strobes(time, table["clk"], table["en"], vdd)
-    last = LAST_CODE - first_code
+    last = 2 * (LAST_CODE - first_code) + 1
     if len(edges) == 0:
         raise MeasureError("no strobe with en high")
-    decisions = sample(time, table["dout"], edges[:last + 1] + 0.8 * period) > vdd / 2
+    decisions = sample(time, table["dout"], edges[:last + 1] + DECISION_READ * CLOCK) > vdd / 2
     ones = np.nonzero(decisions)[0]
     if len(ones) == 0:
         if len(edges) <= last:
             raise MeasureError(f"no crossing in {len(edges)} strobes from code {first_code}")
-        return LAST_CODE
+        return 2 * LAST_CODE + 1
     index = int(ones[0])
     if index == 0 and first_code > 0:
         raise MeasureError(f"first strobe already returned 1 (window from code {first_code} starts past the input)")
-    stored = logic_code(time, [table[bit] for bit in bits], table["valid"], vdd)
+    stored = logic_code(time, [table[bit] for bit in bits + ["half"]], table["valid"], vdd)
     if stored != index:
-        raise MeasureError(f"logic stored {stored}, latch first returned 1 at strobe {index}")
-    return first_code + index
+        raise MeasureError(f"logic stored code {stored // 2} half {stored % 2}, "
+                           f"latch first returned 1 at strobe {index // 2} {'falling' if index % 2 else 'rising'}")
+    return 2 * first_code + index
+
+
+def phase_edges(path, vdd, start, stop):
+    """Times at which az and en first rise between start and stop: the start of auto-zero and strobe
+    0's enable."""
+    table = window(load(path, ["time", "az", "en"]), start, stop)
+    found = []
+    for name in ("az", "en"):
+        rises = crossings(table["time"], table[name], vdd / 2, +1)
+        if len(rises) == 0:
+            raise MeasureError(f"{name} never rose between {start:.3g} s and {stop:.3g} s")
+        found.append(float(rises[0]))
+    if found[1] <= found[0]:
+        raise MeasureError("en rose before az")
+    return found[0], found[1]
 
 
 def release_time(path, vdd, start, stop, tolerance):

@@ -7,11 +7,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import autsac_measure as measure
 
 IBIAS = 2e-6
-CLOCK = 20e-9
-STROBE0 = 56 * CLOCK
+CLOCK = measure.CLOCK
 PRESET = 52 * CLOCK
 RELEASE_PHASE = 20 * CLOCK
 FULL_COUNT = 1024 * CLOCK
+COUNTING_WINDOW = 14 * CLOCK
 
 
 def main(folder):
@@ -26,20 +26,28 @@ def main(folder):
     for number, case in enumerate(cases):
         start = first + number * period
         first_code = measure.window_start(case["ideal"])
-        code = measure.window_code(path, vdd, start + PRESET, start + period, first_code)
+        value = measure.window_code(path, vdd, start + PRESET, start + period, first_code)
+        code, half = divmod(value, 2)
         if case["ideal"] < measure.LAST_CODE:
             print(f"code = {code}")
+            print(f"half = {half}")
             print(f"code_err_lsb = {code - case['ideal']:.2f}")
+            print(f"value11 = {value}")
+            print(f"value11_err_counts = {value - 2 * case['ideal']:.2f}")
         else:
             print(f"window_start = {first_code}")
             print(f"sat_code = {code}")
+            print(f"sat_half = {half}")
 
-    # A whole conversion is the first case's 56 set-up clocks and 1024 counts at its counting current
-    # before the chain flips, in the 14 counts of the window that lie wholly above the input. The
-    # channel draws about 2 uA more there than after the flip, so this is the figure of code 1023.
-    setup_current = measure.mean_current(path, first, first + STROBE0)
-    counting = measure.mean_current(path, first + STROBE0, first + STROBE0 + 14 * CLOCK)
-    whole = (setup_current * STROBE0 + counting * FULL_COUNT) / (STROBE0 + FULL_COUNT)
+    # A whole conversion is the first case's set-up, from az rising to en rising, and 1024 counts at
+    # its counting current before the chain flips, in the 14 counts of the window that lie wholly above
+    # the input. The channel draws about 2 uA more there than after the flip, so this is the figure of
+    # code 1023.
+    az_rise, en_rise = measure.phase_edges(path, vdd, first, first + period)
+    setup_time = en_rise - az_rise
+    setup_current = measure.mean_current(path, az_rise, en_rise)
+    counting = measure.mean_current(path, en_rise, en_rise + COUNTING_WINDOW)
+    whole = (setup_current * setup_time + counting * FULL_COUNT) / (setup_time + FULL_COUNT)
     print(f"idd_ua = {(whole + IBIAS) * 1e6:.2f}")
 
     # Fourth conversion, delay code 7: az falling to bpp settled at the ramp, before the preset move

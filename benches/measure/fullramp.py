@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import autsac_measure as measure
 
-CLOCK = 20e-9
+CLOCK = measure.CLOCK
 PRESET = 52 * CLOCK
 
 
@@ -16,8 +16,8 @@ def main(folder):
     path = os.path.join(folder, "conversions.txt")
     vdd, ideal = setup["vdd"], setup["ideal"]
     first_code = measure.window_start(ideal)
-    window_code = measure.window_code(path, vdd, setup["first"] + PRESET, setup["full"], first_code)
-    full_code = measure.window_code(path, vdd, setup["full"] + PRESET, math.inf, 0)
+    window_code = measure.window_code(path, vdd, setup["first"] + PRESET, setup["full"], first_code) // 2
+    full_code = measure.window_code(path, vdd, setup["full"] + PRESET, math.inf, 0) // 2
     print(f"window_start = {first_code}")
     print(f"window_code = {window_code}")
     print(f"full_code = {full_code}")

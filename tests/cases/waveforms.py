@@ -13,24 +13,28 @@ def clock(time):
     return np.where(phase < 10e-9, VDD, 0.0)
 
 
-def conversion(start, top, slope, threshold, decision=5e-9, strobe0=1150e-9, stop=None, code=None):
-    """One bench conversion: en from strobe 0, the ramp falling slope volts a clock from top, and dout
-    rising decision seconds after the first strobe at which the ramp lies below threshold. valid rises a
-    clock later with code on the bits (the strobe count, unless code is given)."""
+def conversion(start, top, slope, threshold, decision=3e-9, strobe0=1150e-9, stop=None, code=None, half=None):
+    """One bench conversion: en from the falling edge before strobe 0, the ramp falling slope volts a
+    clock from top, a strobe at each clock edge from strobe 0, and dout rising decision seconds after
+    the first strobe at which the ramp lies below threshold. valid rises two clocks later with the code
+    and half bits (the strobe's clock count and edge, unless code or half is given). Returns the time,
+    the columns and that strobe's index in half clocks."""
     stop = stop if stop is not None else start + 3000e-9
     time = np.arange(start, stop, STEP)
     first = start + strobe0
     en = np.where(time >= first - 10e-9, VDD, 0.0)
     ramp = np.where(time < first, top, top - slope * (time - first) / CLOCK)
-    strobe_levels = top - slope * np.arange(0, 4000)
+    strobe_levels = top - slope * np.arange(0, 8000) / 2
     below = np.nonzero(strobe_levels < threshold)[0]
     index = int(below[0])
-    decided = first + index * CLOCK + decision
+    decided = first + index * CLOCK / 2 + decision
     dout = np.where(time >= decided, VDD, 0.0)
-    valid = np.where(time >= first + (index + 1) * CLOCK + 1e-9, VDD, 0.0)
-    stored = index if code is None else code
+    valid = np.where(time >= first + (index // 2 + 2) * CLOCK + 1e-9, VDD, 0.0)
+    stored = index // 2 if code is None else code
+    stored_half = index % 2 if half is None else half
     bits = [np.full_like(time, VDD * ((stored >> bit) & 1)) for bit in range(9, -1, -1)]
-    columns = {"clk": clock(time), "en": en, "dout": dout, "ramp": ramp, "valid": valid}
+    columns = {"clk": clock(time), "en": en, "dout": dout, "ramp": ramp, "valid": valid,
+               "half": np.full_like(time, VDD * stored_half)}
     columns.update({f"c{bit}": values for bit, values in zip(range(9, -1, -1), bits)})
     return time, columns, index
 
