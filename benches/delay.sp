@@ -13,10 +13,11 @@ let top = 0
 let half = 0
 let level = 0
 let threshold = 0
-let low_phase = 0
-let high_phase = 0
-let have_late = 0
-let edge = 0
+let low_a = 0
+let high_a = 0
+let low_b = 0
+let high_b = 0
+let have_b = 0
 let trial = 0
 let phase = 0
 let early_index = 0
@@ -76,52 +77,76 @@ let threshold = top - (high_index + (80 - low_index)) * 0.05e-3
 let lag_free_mv = (threshold - vpix_v) * 1e3
 echo "threshold_offset_mv = $&lag_free_mv"
 
-* Worst phase by bisection, in each half clock
+* Worst phase by bisection of both slips in a clock
 * The ramp crosses the threshold 16 clocks plus phase after strobe 0, as a code window starts 16 counts
 * before the ideal code: the chain is still saturated at strobe 0, so it comes out of saturation as in a
-* conversion. As the phase grows, the decision slips to the next strobe, and just past that slip the
-* wait is longest. The first half clock's slip lands on one edge and the second's on the other, and five
-* halvings of each leave 0.31 ns. A phase of a whole half clock decides one strobe later by construction,
-* so it serves when no halving slipped.
+* conversion. As the phase grows over one clock, the decision slips twice, once onto a rising strobe and
+* once onto a falling one, and just past each slip the wait is longest. The two slips need not lie half a
+* clock apart (at ff_cold they were about 9 ns apart), so each is bisected over the whole clock: phase 0
+* decides at some strobe, a phase of a whole clock two strobes later by construction. Every trial narrows
+* both brackets, and six halvings of each leave at most 0.31 ns.
 alterparam step = 1m
 alterparam fall = 24
 alterparam rise = 0
-while edge < 2
-  let low_phase = edge * 10e-9
-  let high_phase = low_phase + 10e-9
-  let phase = low_phase
-  let have_late = 0
-  let trial = 0
-  while trial < 7
-    let top = threshold + 16e-3 + phase * 1e-3 / 20e-9
-    alterparam top = $&top
-    reset
-    tran 0.2n 1670n
-    meas tran crossing when v(vramp)=$&threshold fall=1 from=1150n
-    meas tran decided when v(dout)=$&half rise=1 from=crossing
-    let strobe_index = floor((decided - 1150e-9) / 10e-9)
-    let wait = decided - crossing
-    echo "trial edge $&edge number $&trial phase $&phase index $&strobe_index wait $&wait"
-    if trial = 0
-      let early_index = strobe_index
-    else
-      if strobe_index = early_index
-        let low_phase = phase
-      else
-        let high_phase = phase
-        let have_late = 1
-      end
+let low_a = 0
+let high_a = 20e-9
+let low_b = 0
+let high_b = 20e-9
+let have_b = 0
+while trial < 14
+  if trial = 0
+    let phase = 0
+  end
+  if trial > 0 and trial < 7
+    let phase = (low_a + high_a) / 2
+  end
+  if trial > 6
+    let phase = (low_b + high_b) / 2
+  end
+  if trial = 13
+    let phase = 20e-9
+  end
+  let top = threshold + 16e-3 + phase * 1e-3 / 20e-9
+  alterparam top = $&top
+  reset
+  tran 0.2n 1670n
+  meas tran crossing when v(vramp)=$&threshold fall=1 from=1150n
+  meas tran decided when v(dout)=$&half rise=1 from=crossing
+  let strobe_index = floor((decided - 1150e-9) / 10e-9)
+  let wait = decided - crossing
+  echo "trial number $&trial phase $&phase index $&strobe_index wait $&wait"
+  if trial = 0
+    let early_index = strobe_index
+  end
+  if strobe_index = early_index
+    if phase > low_a
+      let low_a = phase
     end
-    let trial = trial + 1
-    let phase = (low_phase + high_phase) / 2
-    if trial = 6
-      if have_late = 1
-        let trial = 99
-      end
-      let phase = edge * 10e-9 + 10e-9
+    if phase > low_b
+      let low_b = phase
     end
   end
-  let edge = edge + 1
+  if strobe_index = early_index + 1
+    if phase < high_a
+      let high_a = phase
+    end
+    if phase > low_b
+      let low_b = phase
+    end
+  end
+  if strobe_index = early_index + 2
+    if phase < high_a
+      let high_a = phase
+    end
+    if phase < high_b
+      let high_b = phase
+    end
+    let have_b = 1
+  end
+  let trial = trial + 1
+  if trial = 13 and have_b = 1
+    let trial = 99
+  end
 end
 .endc
 .end

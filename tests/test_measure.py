@@ -336,52 +336,48 @@ def test_missing_condition_fails(tmp_path):
 
 # Decision delay
 
-def test_worst_delay_in_both_orders():
-    trials = [{"index": 66, "phase": 0, "wait": 25e-9},
-              {"index": 67, "phase": 10e-9, "wait": 27e-9},
-              {"index": 67, "phase": 5e-9, "wait": 31e-9},
-              {"index": 66, "phase": 2.5e-9, "wait": 24e-9}]
-    assert delay.worst_delay(trials) == (31e-9, 5e-9, 67)
-    trials[1]["wait"], trials[2]["wait"] = 31e-9, 27e-9
-    assert delay.worst_delay(trials) == (31e-9, 10e-9, 67)
-
-
 def bisections(rising_wait, falling_wait):
-    return [{"edge": 0, "index": 66, "phase": 0, "wait": 20e-9},
-            {"edge": 0, "index": 67, "phase": 5e-9, "wait": falling_wait},
-            {"edge": 0, "index": 66, "phase": 2.5e-9, "wait": 19e-9},
-            {"edge": 1, "index": 67, "phase": 10e-9, "wait": 20e-9},
-            {"edge": 1, "index": 68, "phase": 15e-9, "wait": rising_wait},
-            {"edge": 1, "index": 67, "phase": 12.5e-9, "wait": 19e-9}]
+    """Trials of one clock: strobe 66 (rising) at phase 0, the slip onto 67 (falling) near 3 ns and
+    the slip onto 68 (rising) near 12 ns, the two not half a clock apart."""
+    return [{"index": 66, "phase": 0, "wait": 20e-9},
+            {"index": 68, "phase": 10e-9, "wait": 24e-9},
+            {"index": 67, "phase": 5e-9, "wait": 19e-9},
+            {"index": 67, "phase": 2.5e-9, "wait": falling_wait},
+            {"index": 68, "phase": 15e-9, "wait": 21e-9},
+            {"index": 67, "phase": 7.5e-9, "wait": 16e-9},
+            {"index": 68, "phase": 8.75e-9, "wait": rising_wait}]
 
 
-def test_worst_over_edges_in_both_orders(tmp_path, capsys):
-    assert delay.worst_over_edges(bisections(25e-9, 22e-9)) == {"rising": (25e-9, 15e-9), "falling": (22e-9, 5e-9)}
+def test_worst_over_slips_in_both_orders(tmp_path, capsys):
+    assert delay.worst_over_slips(bisections(26e-9, 22e-9)) == {"rising": (26e-9, 8.75e-9),
+                                                                 "falling": (22e-9, 2.5e-9)}
     lines = [" ".join(["trial"] + [f"{key} {value}" for key, value in trial.items()])
-             for trial in bisections(22e-9, 25e-9)]
+             for trial in bisections(22e-9, 26e-9)]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     delay.main(str(tmp_path))
     out = capsys.readouterr().out
-    assert "td_rising_ns = 22.00" in out
-    assert "td_falling_ns = 25.00" in out
-    assert "td_ns = 25.00" in out
+    assert "td_rising_ns = 24.00" in out
+    assert "td_falling_ns = 26.00" in out
+    assert "worst_phase_falling_ns = 2.50" in out
+    assert "td_ns = 26.00" in out
 
 
-def test_bisections_on_one_edge_fail():
-    trials = bisections(25e-9, 22e-9)
-    for trial in trials[3:]:
-        trial["index"] -= 1
-    with pytest.raises(measure.MeasureError, match="both bisections slipped onto a falling strobe"):
-        delay.worst_over_edges(trials)
-    with pytest.raises(measure.MeasureError, match="expected 0 and 1"):
-        delay.worst_over_edges(bisections(25e-9, 22e-9)[:3])
+def test_slips_onto_odd_strobes_are_falling():
+    trials = [dict(trial, index=trial["index"] + 1) for trial in bisections(26e-9, 22e-9)]
+    assert delay.worst_over_slips(trials) == {"falling": (26e-9, 8.75e-9), "rising": (22e-9, 2.5e-9)}
 
 
-def test_worst_delay_rejects_a_far_slip():
-    with pytest.raises(measure.MeasureError, match="decided at strobe 68"):
-        delay.worst_delay([{"index": 66, "phase": 0, "wait": 25e-9}, {"index": 68, "phase": 1e-8, "wait": 5e-8}])
-    with pytest.raises(measure.MeasureError, match="no trial slipped"):
-        delay.worst_delay([{"index": 66, "phase": 0, "wait": 25e-9}])
+def test_slips_that_go_wrong_fail():
+    trials = bisections(26e-9, 22e-9)
+    trials[4]["index"] = 69
+    with pytest.raises(measure.MeasureError, match="decided at strobe 69"):
+        delay.worst_over_slips(trials)
+    with pytest.raises(measure.MeasureError, match="no trial slipped by 2 strobes"):
+        delay.worst_over_slips([trial for trial in bisections(26e-9, 22e-9) if trial["index"] != 68])
+    with pytest.raises(measure.MeasureError, match="no trial slipped by 1 strobe$"):
+        delay.worst_over_slips([trial for trial in bisections(26e-9, 22e-9) if trial["index"] != 67])
+    with pytest.raises(measure.MeasureError, match="no bisection trials"):
+        delay.worst_over_slips([])
 
 
 # Whole convert post-processing
