@@ -389,3 +389,51 @@ project's rows start their runs in the order that they stand in the configuratio
 step runs at the crossings of supply, about 100 s each, stood last, so they ended last. The
 project's rows now stand with the longest runs first (fullramp, tztest at the crossings, stagger,
 stagger_short, sampler, latch) and the runs of a second or less last.
+
+Strobes at both clock edges
+---------------------------
+
+With a strobe at each clock edge, the reading benches pace their step after both edges: a breakpoint
+every 0.4 ns in the 6.4 ns after each strobe, from strobe 0 on, and DOUT read 8 ns after each strobe.
+The coarse passes keep that pacing at a 1 ns print step (design failures, Coarse passes misread with
+both edges strobed), and the fine passes run at 0.2 mV a clock over 20 clocks, which is 0.1 mV a strobe
+over the same 4 mV in half the transient.
+
+One offset deck at ss_cold (no mismatch sample) was read at three settings of the coarse and fine print
+steps. Each line is ``signoff sim signoff/autsac.toml offset --corner ss_cold --samples 0 -j 1`` on a
+copy of the files of 20e6395 with the two steps changed and the stage-3 output difference written, run
+while other simulations shared the machine. The zero crossing is the ramp level, less the pixel level,
+at which the stage-3 output difference taken 0.3 ns before each strobe changes sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 26 12
+
+   * - Coarse and fine step
+     - Reading
+     - Zero crossing of the stage-3 output
+     - Time
+   * - 1 ns and 0.5 ns (the benches' setting)
+     - -0.197 mV
+     - -0.106 mV
+     - 45 s
+   * - 0.5 ns and 0.25 ns
+     - -0.097 mV
+     - -0.099 mV
+     - 49 s
+   * - 0.25 ns and 0.125 ns
+     - -0.097 mV
+     - -0.099 mV
+     - 65 s
+
+The threshold moves 0.007 mV from the benches' setting to half its steps, as it did with strobes at the
+rising edge alone. The reading still changes by one step of 0.1 mV, because this threshold lies within
+0.01 mV of the ramp level of one strobe (-0.097 mV), so the two settings read within the reading's
+resolution but not the same.
+
+The delay bench bisects both slips of a clock, each over the whole clock with six halvings (at most
+0.31 ns), and its threshold pass runs 20 clocks down and 20 up. At ss_hot, its worst corner, it read
+25.49 ns at its 0.2 ns step and 25.50 ns at 0.1 ns, and at fs_hot 24.26 ns and 24.23 ns (``signoff sim
+signoff/autsac.toml delay --corner ss_hot,fs_hot --samples 0``, the second on a copy of the files of
+b1b340b with the step changed). At tt one run took 393 s, against 298 to 325 s for the bench that
+bisected one slip, both with other simulations sharing the machine.

@@ -107,12 +107,14 @@ bottom plate on VREF. So the mismatch of Cpix to Cramp adds no gain error; summi
 Cramp instead would lose about 0.35 % of gain per sigma of their mismatch, 3.6 LSB at full scale (Autsac
 architecture, Signal path and Budgets).
 
-The code is (VREF - VPIX) / 1 mV plus a systematic part. Strobe k samples the ramp as it reaches count
-k, so even an ideal comparator reads the first count at or past the pixel level, 0 to 1 count high;
-the chain's lag, the part of the decision delay that is not the wait for a clock edge, adds less than
-one count. Codes therefore read about one count high: at the typical corner the ideal codes 100.3,
-500.6 and 900.4 read 101, 502 and 902, errors of +0.7, +1.4 and +1.6 counts (CI runs of edcafaa and
-0c73c22).
+The code is (VREF - VPIX) / 1 mV plus a systematic part. A strobe samples the ramp as it reaches its
+half count, so even an ideal comparator reads the first half count at or past the pixel level, 0 to 1
+half count high in the 11-bit value; the chain's lag, the part of the decision delay that is not the
+wait for a strobe, adds about one half count more. So the 11-bit value reads one to two half counts
+high, and code[9:0], which drops the half bit, about half a count high: at every corner the ideal codes
+100.3, 500.6 and 900.4 read 101, 501 and 901, errors of +0.7, +0.4 and +0.6 counts, and the 11-bit
+values 202, 1003 and 1802 or 1803, errors of 1.2 to 2.2 half counts (CI run of b1b340b). With the
+latch strobed on rising edges alone the same inputs read 101, 502 and 902 at tt (CI run of 0c73c22).
 
 Test mode
 ---------
@@ -126,13 +128,13 @@ auto-zero cancellation.
 Figures
 -------
 
-Every value is the worst over the corners of its row, from the CI run of commit 0c73c22 (``.ci/run``
-on a clean clone with an empty HOME), except the model row, from the CI run of 15de35f (which printed
-every other row of the channel the same), and the last four rows, the drawn chain's, which are from
-``signoff run signoff/chain.toml`` on the files of commit e5eed27, whose layout moved the bias lines
-away from the switch lines. The corners are the specification's five and fs_hot (fs, 1.98 V, 105 C);
-"at 1.62 V" or "at 1.98 V" marks a crossing of supply against process. The noise and fast-delay rows
-are stretch rows, printed and missed.
+Every value is the worst over the corners of its row, from the CI run of commit b1b340b (``.ci/run``
+on a clean clone with an empty HOME), the first with the latch strobed at both clock edges, except the
+last four rows, the drawn chain's, which are from ``signoff run signoff/chain.toml`` on the files of
+commit e5eed27, whose layout moved the bias lines away from the switch lines (the CI run of b1b340b
+printed the same). The corners are the specification's five and fs_hot (fs, 1.98 V, 105 C); "at 1.62 V"
+or "at 1.98 V" marks a crossing of supply against process. The noise and fast-delay rows are stretch
+rows, printed and missed.
 
 .. list-table::
    :header-rows: 1
@@ -145,47 +147,47 @@ are stretch rows, printed and missed.
      - Source
    * - Residual offset, \|mean\| + 3 sigma (offset)
      - within ±3 mV
-     - -0.66 mV
+     - -0.62 mV
      - ff_hot, 30 samples
      - schematic, autsac_channel
    * - Offset change over 1.62 to 1.98 V (psrr)
      - within ±0.5 mV
-     - -0.1 mV
-     - tt sample 1
+     - 0.1 mV
+     - ss_cold sample 1
      - schematic, autsac_channel
    * - Offset change over -40 to 105 C (tempdrift)
      - within ±1 mV
-     - 0.2 mV
-     - ff_hot sample 4
+     - -0.1 mV
+     - tt sample 6
      - schematic, autsac_channel
    * - TZ1 shift over TZ3 shift (tz_ratio)
      - at most 10 %
-     - 0 %
-     - every corner
+     - 0.56 %
+     - ff_cold
      - schematic, autsac_channel
    * - TZ3 shift (tz3_shift)
      - 15 to 25 mV
-     - 18.0 to 22.6 mV
+     - 18.0 to 22.7 mV
      - ff_hot, ss_cold
      - schematic, autsac_channel
    * - Decision delay at 1 mV per 20 ns (delay)
      - at most 40 ns
-     - 37.09 ns
-     - fs_hot
+     - 25.49 ns
+     - ss_hot
      - schematic, autsac_channel
    * - Code error at three inputs (code)
      - within ±6 LSB
-     - 1.7 LSB
-     - ss_hot
+     - 0.7 LSB
+     - every corner
      - schematic, autsac_channel with the logic
    * - Code error at typical (code_tt)
      - within ±6 LSB
-     - 1.6 LSB
+     - 0.7 LSB
      - tt
      - schematic, autsac_channel with the logic
    * - Supply current (supply)
      - at most 60 uA
-     - 36.84 uA
+     - 48.17 uA
      - tt
      - schematic, autsac_channel
    * - Auto-zero loop phase margin (stability)
@@ -205,12 +207,12 @@ are stretch rows, printed and missed.
      - RTL, autsac_ctrl
    * - Setup slack of the logic (flow_setup)
      - at least 0 ns
-     - 3.932 ns
+     - 1.488 ns
      - ss 1.60 V 100 C and ff 1.95 V -40 C, 5 % derate
      - routed autsac_ctrl, sky130hd
    * - Hold slack of the logic (flow_hold)
      - at least 0 ns
-     - 0.097 ns
+     - 0.093 ns
      - the same
      - routed autsac_ctrl, sky130hd
    * - Routing and antenna violations (flow_route)
@@ -220,8 +222,8 @@ are stretch rows, printed and missed.
      - routed autsac_ctrl, sky130hd
    * - Model minus transistors, TZ1 shift at codes 000, 010 and 100 (model)
      - within ±0.5 mV
-     - -0.12 mV
-     - ss_cold, code 010
+     - -0.24 mV
+     - ss_cold, code 000
      - error model against the schematic, autsac_channel
    * - Input noise, stretch (noise)
      - at most 400 uV
@@ -230,17 +232,17 @@ are stretch rows, printed and missed.
      - schematic, autsac_stage, estimate from .noise plus kT/C
    * - Decision delay, stretch (delay_fast)
      - at most 20 ns
-     - 37.09 ns, missed
-     - fs_hot
+     - 25.49 ns, missed
+     - ss_hot
      - schematic, autsac_channel
    * - Full-ramp minus window code (fullramp_agreement)
      - within ±1 LSB
-     - -1
+     - 0
      - tt, ff_hot
      - schematic, autsac_channel with the logic
    * - Held input below vdd, full ramp (held_margin)
      - at least 100 mV
-     - 148.6 mV
+     - 148.3 mV
      - ff_hot
      - schematic, autsac_channel with the logic
    * - Release margin (release_margin)
@@ -250,8 +252,18 @@ are stretch rows, printed and missed.
      - schematic, autsac_channel with the logic
    * - Latch decision, 1 mV in (latch_decision)
      - at most 5 ns
-     - 4.46 ns
+     - 4.12 ns
      - ss_cold
+     - schematic, autsac_latch
+   * - Wrong latch decisions, sign alternating each half clock (latch_alternate)
+     - 0
+     - 0
+     - every corner
+     - schematic, autsac_latch
+   * - Wrong latch decisions, sign held over 12 strobes (latch_held)
+     - 0
+     - 0
+     - every corner
      - schematic, autsac_latch
    * - Stage gains (stage_gain1 to 3)
      - at least 5
@@ -315,7 +327,7 @@ are stretch rows, printed and missed.
      - schematic, autsac_stagger with autsac_chain
    * - TZ3 shift at 1.62 V and at 1.98 V (tz3_shift_ff_low_supply, _ss_high_supply)
      - 15 to 25 mV
-     - 18.0 mV, 22.6 mV
+     - 18.1 mV, 22.7 mV
      - ff_hot at 1.62 V, ss_cold at 1.98 V
      - schematic, autsac_channel
    * - Switch off to TSTEP edge (tstep_after_switch)

@@ -293,7 +293,9 @@ and logic). C2 follows from the capacitor network, so it was fixed there without
        defined, so a second conversion can store code 0 or be one count off.
      - ``en`` changes only on the falling clock edge, strobe 0 is the first rising edge with ``en``
        high and coincides with the ramp start, and ``en`` low clears ``dout``. The convert bench runs
-       its conversions back to back.
+       its conversions back to back. With strobes at both edges the latch takes ``en`` only between
+       its strobe pulses, so the falling edge that moves ``en`` makes no strobe of the new level (latch
+       bench, every corner, CI run of b1b340b).
      - latch: ``dout`` at most 0.17 mV after ``en`` falls and at the first strobe of the next enable
        with a negative input, and an enable that rises while the clock is high waits for the next rising
        edge. logic: the bench checks that ``en`` moves only while the clock is low. convert: four
@@ -381,3 +383,73 @@ The layout picture is ``doc/layout.png`` (``make layout-plot``).
 Its extraction slows every stage about twofold, and is not yet what the channel's rows simulate; the
 design failures (The drawn chain's wiring slows the stages) give the figures and ``signoff/pending``
 the open rows.
+
+Strobe at both clock edges
+--------------------------
+
+The first extraction of the drawn chain showed that a whole clock of strobe wait, up to 20 ns, is half
+of the 40 ns decision delay, more than the chain can make up on its drawn wiring (Autsac design review
+of the architecture, Review of the drawn chain). So the latch is now strobed at both clock edges and
+the logic keeps the half count. R24 to R27 and R29 of that review are about this change; R22, R23 and
+R28 belong to the stage's re-sizing and are not built yet (``signoff/pending``). Figures are from the CI
+run of b1b340b unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+     - Status
+   * - R24
+     - A latch strobed at both edges with a 10-bit code alone changes no code: the counter takes one
+       decision a clock and stores k for the rising strobe k and for the falling strobe after it.
+     - high
+     - The logic catches DOUT in two bare flops, one on each edge, and stores code[9:0] = k with a new
+       output half (1 for the falling strobe). The 11-bit value 2 code + half keeps every decision.
+     - logic: 0 failures against a reference model with decisions at both edges, first and last strobes
+       of either edge and saturation; the planted fault that stores the next half count fails it
+       (``code_one_strobe_late``, caught in the same CI run). convert: codes 101, 501 and 901 at every corner with half bits 0, 1 and 0 or 1, the 11-bit values 202, 1003 and 1802 or 1803, and 1023 with half = 1 past the end of the range. delay: 20.79 ns (ff_cold) to 25.49 ns (ss_hot), the worse of the slips onto a rising and onto a falling strobe, against 37.09 ns with rising strobes alone (CI run of 0c73c22).
+     - Fixed.
+   * - R25
+     - Two latches on one preamplifier kick each other at every edge.
+     - medium
+     - One latch on the one preamplifier, strobed by a pulse after each edge that outlasts its slowest
+       decision and reset for the rest of the half clock; kick cancellers on the preamplifier outputs
+       (design failures, A latch strobed at both edges remembered its last decision).
+     - latch_alternate: no wrong decision of 48 strobes with the sign alternating every half clock, and
+       none of 48 with one sign held, at every corner; every strobe right down to 0.05 mV alternating.
+       latch: strobe to DOUT 1.36 ns (ff_cold) to 4.12 ns (ss_cold) on either edge and with either sign.
+     - Fixed.
+   * - R26
+     - The fine passes would read falling-strobe decisions at a coarse time step, because the pacing
+       followed rising edges only.
+     - high
+     - Pacing after both edges, strobes listed from both edges with EN high, DOUT read 8 ns after each,
+       the ramp taken at that strobe; the coarse passes paced as well, taking the first of four ones.
+     - One offset deck at ss_cold at two settings read -0.197 and -0.097 mV, one step apart, with its
+       threshold moved 0.007 mV (CPU time of the benches, Strobes at both clock edges).
+     - Fixed.
+   * - R27
+     - A latch and preamplifier for each edge would break the supply budget, and a counting window
+       from fixed clock counts would land in a longer release phase.
+     - high
+     - One latch and preamplifier for both edges. The convert bench takes its counting window from the
+       az and en edges of the run, with a test of a known answer (30 uA before en, 20 uA after: 22.51
+       uA).
+     - convert: 48.17 uA at tt against the row's 60 uA and the architecture's budget of 50 uA, 36.84 uA before (CI run of 0c73c22). The latch draws 12.1 uA more than the rising-edge latch at tt (latch
+       bench), against about 3.8 uA estimated in the review, of which the strobe pulse's delay line is
+       about 4.6 uA, the latch's resets twice a clock 4.3 uA, the preamplifier 2 uA and the kick
+       cancellers 1.45 uA.
+     - Met.
+   * - R29
+     - The flow could not time DOUT from a falling strobe, which has 10 - 8 = 2 ns to the next rising
+       edge.
+     - medium
+     - DOUT caught by two bare flops, the state machine a clock later; input delay on both edges (max
+       8 ns, min 1 ns).
+     - flow: setup slack 1.488 ns and hold slack 0.093 ns, no violation. The worst setup path is DOUT into the falling-edge flop (1.488 ns); the report shows DOUT into the rising-edge flop, the falling strobe's path, at 1.543 ns for setup and 0.694 ns for hold.
+     - Fixed.

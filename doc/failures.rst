@@ -702,3 +702,16 @@ their readings failed (5 of 150 offset samples at ff_cold, and readings of tztes
 delay bench). The crossing had been taken at the first 1, so one wrong 1 moved the window. The coarse
 passes now keep the pacing after each strobe, read DOUT 8 ns after every strobe, and take the first of
 four strobes in a row that returned 1.
+
+Delay bisection in each half clock missed a slip at ff_cold
+-----------------------------------------------------------
+
+The delay bench first bisected the phase in each half clock, assuming that the decision slips once in
+each. At ff_cold the slip onto the rising strobe came at a phase of about 0.8 ns and the slip onto the
+falling strobe at about 10.0 ns, so the second half clock started just past its slip and saw none, and
+the bench stopped (CI run of 20e6395, the delay row not measured at ff_cold). There a falling strobe
+decides once it comes about 9.2 ns after the crossing and a rising one only after about 10 ns, so the
+two slips need not lie half a clock apart. The bench now bisects each slip over the whole clock, phase 0 against a
+phase of one clock, which decides two strobes later by construction. It read 19.78 ns onto the rising
+strobe and 20.79 ns onto the falling one at ff_cold (``signoff sim signoff/autsac.toml delay --corner
+ff_cold --samples 0``).

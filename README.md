@@ -16,13 +16,16 @@ production tester show on every die that this cancellation works.
                                                                             │
  AZ ─▶ TZ1 ─▶ [delay+Schmitt] ─▶ TZ2 ─▶ [delay+Schmitt] ─▶ TZ3    IBIAS ─▶ [bias] ─▶ tails, delays
 
- autsac_ctrl (SystemVerilog): auto-zero 32, release 20, preset 4, count up to 1024 clocks; 10-bit code
+ autsac_ctrl (SystemVerilog): auto-zero 32, release 20, preset 4, count up to 1024 clocks, latch strobed
+ on both clock edges; 10-bit code and the half bit
 ```
 
 The pixel and the ramp share one capacitor, Cpix. While the channel auto-zeroes, its bottom plate BPP
 tracks VPIX. After the last stage is released it is switched to VRAMP, which rests at VREF, so the
 stage-1 input steps up by alpha (VREF - VPIX) and the falling ramp pulls it back. The chain flips when
-VRAMP = VPIX, and the code is (VREF - VPIX) / 1 mV. Because one capacitor carries both signals, its
+VRAMP = VPIX, and the code is (VREF - VPIX) / 1 mV. The latch is strobed at both clock edges, so the
+logic also stores whether the first strobe that returned 1 was the falling one (the half bit), and
+2 code + half is an 11-bit value in half counts. Because one capacitor carries both signals, its
 mismatch to Cramp (whose bottom plate sits on VREF) adds no gain error.
 
 ## Results
@@ -31,18 +34,16 @@ The value is the worst over the corners of each row. The first sixteen rows are 
 the next two its stretch rows, then come the project's own rows for the budgets of the architecture,
 and last the rows of the drawn chain alone (`signoff/chain.toml`). "Source" says what was simulated:
 the schematic (transistors, the gain chain without its drawn wiring), the extracted layout of the gain
-chain, the error model, the RTL, or the logic routed by OpenROAD. "CI, 0c73c22" is the CI run of that
-commit (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, last lines `SIGNOFF PASS` for the
-channel's configuration and `SIGNOFF OPEN` for the chain's, 33 min 33 s on eight cores, of which 5 min
-55 s went to a planted fault that has since been aimed at a shorter bench). Every figure that the CI
-runs of edcafaa, 8733f55 and b43d8df also printed was the same there. The model row is from the CI
-run of 15de35f (2026-12-26, 27 min 44 s, the same last lines), the first with the fitted error model;
-every other figure of the channel's configuration printed there was the same as in 0c73c22. "chain.toml, e5eed27" is
-`signoff run signoff/chain.toml` on the files of that commit, whose layout moved the bias lines away
-from the switch lines (last line `SIGNOFF OPEN`, its planted fault caught). The design review table
-gives the figures of each bench. The corners are the specification's five and fs_hot (fs, 1.98 V, 105
-C), a corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at a crossing of supply
-against process.
+chain, the error model, the RTL, or the logic routed by OpenROAD. "CI, b1b340b" is the CI run of that
+commit, the first with the latch strobed at both clock edges (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-26, last lines `SIGNOFF PASS` for the channel's configuration and `SIGNOFF OPEN` for the
+chain's, 50 min 07 s on eight cores, about 20 minutes of it shared with two delay runs at a finer time
+step, 82 measurement tests passed). "chain.toml, e5eed27" is `signoff run signoff/chain.toml` on the
+files of that commit, whose layout moved the bias lines away from the switch lines (last line
+`SIGNOFF OPEN`, its planted fault caught); the CI run of b1b340b printed the same figures for it. The
+design review table gives the figures of each bench. The corners are the specification's five and
+fs_hot (fs, 1.98 V, 105 C), a corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at
+a crossing of supply against process.
 
 The specification asks for the offset, TZ and delay rows on the extracted chain. The chain is drawn
 and matches its schematic, but on its extraction the channel misses the decision delay (54.81 ns at
@@ -61,46 +62,48 @@ rows.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Residual offset, \|mean\| + 3 sigma (offset) | within ±3 mV | -0.66 mV | ff_hot, 30 samples | schematic, autsac_channel | CI, 0c73c22 |
-| Offset change over 1.62 to 1.98 V (psrr) | within ±0.5 mV | -0.1 mV | tt sample 1 | schematic, autsac_channel | CI, 0c73c22 |
-| Offset change over -40 to 105 C (tempdrift) | within ±1 mV | 0.2 mV | ff_hot sample 4 | schematic, autsac_channel | CI, 0c73c22 |
-| TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0 % | every corner | schematic, autsac_channel | CI, 0c73c22 |
-| TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 22.6 mV | ff_hot, ss_cold | schematic, autsac_channel | CI, 0c73c22 |
-| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 37.09 ns | fs_hot | schematic, autsac_channel | CI, 0c73c22 |
-| Code error at three inputs (code) | within ±6 LSB | 1.7 LSB | ss_hot | schematic, autsac_channel with the logic | CI, 0c73c22 |
-| Code error at typical (code_tt) | within ±6 LSB | 1.6 LSB | tt | schematic, autsac_channel with the logic | CI, 0c73c22 |
-| Supply current (supply) | at most 60 uA | 36.84 uA | tt | schematic, autsac_channel | CI, 0c73c22 |
-| Auto-zero loop phase margin (stability) | at least 60 deg | 95.7 deg | tt | schematic, autsac_stage | CI, 0c73c22 |
-| Control-logic bench failures (logic_bench) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, 0c73c22 |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, 0c73c22 |
-| Setup slack of the logic (flow_setup) | at least 0 ns | 3.932 ns | ss 1.60 V 100 C and ff 1.95 V -40 C, 5 % derate | routed autsac_ctrl, sky130hd | CI, 0c73c22 |
-| Hold slack of the logic (flow_hold) | at least 0 ns | 0.097 ns | the same | routed autsac_ctrl, sky130hd | CI, 0c73c22 |
-| Routing and antenna violations (flow_route) | 0 | 0 |  | routed autsac_ctrl, sky130hd | CI, 0c73c22 |
-| Model minus transistors, TZ1 shift at codes 000, 010, 100 (model) | within ±0.5 mV | -0.12 mV | ss_cold, code 010 | error model against the schematic, autsac_channel | CI, 15de35f |
-| Input noise, stretch (noise) | at most 400 uV | 814.6 uV, missed | ss_hot | schematic, autsac_stage, estimate from .noise plus kT/C | CI, 0c73c22 |
-| Decision delay, stretch (delay_fast) | at most 20 ns | 37.09 ns, missed | fs_hot | schematic, autsac_channel | CI, 0c73c22 |
-| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | -1 | tt, ff_hot | schematic, autsac_channel with the logic | CI, 0c73c22 |
-| Held input below vdd, full ramp (held_margin) | at least 100 mV | 148.6 mV | ff_hot | schematic, autsac_channel with the logic | CI, 0c73c22 |
-| Release margin (release_margin) | at least 1.2 | 1.75 | ss_hot | schematic, autsac_channel with the logic | CI, 0c73c22 |
-| Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.46 ns | ss_cold | schematic, autsac_latch | CI, 0c73c22 |
-| Stage gains (stage_gain1 to 3) | at least 5 | 5.32, 5.32, 7.08 | ff_hot, ff_hot, ss_hot | schematic, autsac_chain | CI, 0c73c22 |
-| Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply) | at least 5 | 5.19, 5.18, 7.16 | ff_hot at 1.62 V | schematic, autsac_chain | CI, 0c73c22 |
-| vdd minus g1p peak (g1p_margin) | at least 100 mV | 112.7 mV | fs_hot | schematic, autsac_chain | CI, 0c73c22 |
-| vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply) | at least 100 mV | 149.7 mV | ff_hot at 1.62 V | schematic, autsac_chain | CI, 0c73c22 |
-| Tail headroom (tail_headroom) | at least 100 mV | 136.7 mV | ss_cold | schematic, autsac_stage | CI, 0c73c22 |
-| Tail headroom, 10 mismatch samples (tail_headroom_samples) | at least 100 mV | 122.5 mV | ss_cold sample 1 | schematic, autsac_stage | CI, 0c73c22 |
-| Diode-load current sigma over mean, 10 samples (diode_current_spread) | at most 0.1 | 0.055 | ss_cold | schematic, autsac_stage | CI, 0c73c22 |
-| Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 402.2 mV | ff_cold | schematic, autsac_stage | CI, 0c73c22 |
-| The same at 1.62 V and at 1.98 V (az_switch_overdrive_ff_low_supply, _ss_high_supply) | at least 150 mV | 356.0 mV, 469.8 mV | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stage | CI, 0c73c22 |
-| Default delay over release tau (stagger_default) | at least 5 | 5.49 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
-| The same, 10 mismatch samples (stagger_default_samples) | at least 5 | 5.48 | ss_hot sample 2 | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
-| The same at 1.62 V and at 1.98 V (stagger_default_ff_low_supply, _ss_high_supply) | at least 5 | 5.78, 5.87 | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
-| TZ3 shift at 1.62 V and at 1.98 V (tz3_shift_ff_low_supply, _ss_high_supply) | 15 to 25 mV | 18.0 mV, 22.6 mV | ff_hot at 1.62 V, ss_cold at 1.98 V | schematic, autsac_channel | CI, 0c73c22 |
-| Switch off to TSTEP edge (tstep_after_switch) | positive | 0.31 ns | ff_cold | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
-| That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.018 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, 0c73c22 |
-| Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | schematic, autsac_sampler | CI, 0c73c22 |
-| Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | schematic, autsac_stage switches | CI, 0c73c22 |
-| Code past the end of the ramp (saturation) | 1023 | 1023 | every corner | schematic, autsac_channel with the logic | CI, 0c73c22 |
+| Residual offset, \|mean\| + 3 sigma (offset) | within ±3 mV | -0.62 mV | ff_hot, 30 samples | schematic, autsac_channel | CI, b1b340b |
+| Offset change over 1.62 to 1.98 V (psrr) | within ±0.5 mV | 0.1 mV | ss_cold sample 1 | schematic, autsac_channel | CI, b1b340b |
+| Offset change over -40 to 105 C (tempdrift) | within ±1 mV | -0.1 mV | tt sample 6 | schematic, autsac_channel | CI, b1b340b |
+| TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0.56 % | ff_cold | schematic, autsac_channel | CI, b1b340b |
+| TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 22.7 mV | ff_hot, ss_cold | schematic, autsac_channel | CI, b1b340b |
+| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 25.49 ns | ss_hot | schematic, autsac_channel | CI, b1b340b |
+| Code error at three inputs (code) | within ±6 LSB | 0.7 LSB | every corner | schematic, autsac_channel with the logic | CI, b1b340b |
+| Code error at typical (code_tt) | within ±6 LSB | 0.7 LSB | tt | schematic, autsac_channel with the logic | CI, b1b340b |
+| Supply current (supply) | at most 60 uA | 48.17 uA | tt | schematic, autsac_channel | CI, b1b340b |
+| Auto-zero loop phase margin (stability) | at least 60 deg | 95.7 deg | tt | schematic, autsac_stage | CI, b1b340b |
+| Control-logic bench failures (logic_bench) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, b1b340b |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, b1b340b |
+| Setup slack of the logic (flow_setup) | at least 0 ns | 1.488 ns | ss 1.60 V 100 C and ff 1.95 V -40 C, 5 % derate | routed autsac_ctrl, sky130hd | CI, b1b340b |
+| Hold slack of the logic (flow_hold) | at least 0 ns | 0.093 ns | the same | routed autsac_ctrl, sky130hd | CI, b1b340b |
+| Routing and antenna violations (flow_route) | 0 | 0 |  | routed autsac_ctrl, sky130hd | CI, b1b340b |
+| Model minus transistors, TZ1 shift at codes 000, 010, 100 (model) | within ±0.5 mV | -0.24 mV | ss_cold, code 000 | error model against the schematic, autsac_channel | CI, b1b340b |
+| Input noise, stretch (noise) | at most 400 uV | 814.6 uV, missed | ss_hot | schematic, autsac_stage, estimate from .noise plus kT/C | CI, b1b340b |
+| Decision delay, stretch (delay_fast) | at most 20 ns | 25.49 ns, missed | ss_hot | schematic, autsac_channel | CI, b1b340b |
+| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | 0 | tt, ff_hot | schematic, autsac_channel with the logic | CI, b1b340b |
+| Held input below vdd, full ramp (held_margin) | at least 100 mV | 148.3 mV | ff_hot | schematic, autsac_channel with the logic | CI, b1b340b |
+| Release margin (release_margin) | at least 1.2 | 1.75 | ss_hot | schematic, autsac_channel with the logic | CI, b1b340b |
+| Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.12 ns | ss_cold | schematic, autsac_latch | CI, b1b340b |
+| Wrong latch decisions, sign alternating each half clock (latch_alternate) | 0 | 0 | every corner | schematic, autsac_latch | CI, b1b340b |
+| Wrong latch decisions, sign held over 12 strobes (latch_held) | 0 | 0 | every corner | schematic, autsac_latch | CI, b1b340b |
+| Stage gains (stage_gain1 to 3) | at least 5 | 5.32, 5.32, 7.08 | ff_hot, ff_hot, ss_hot | schematic, autsac_chain | CI, b1b340b |
+| Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply) | at least 5 | 5.19, 5.18, 7.16 | ff_hot at 1.62 V | schematic, autsac_chain | CI, b1b340b |
+| vdd minus g1p peak (g1p_margin) | at least 100 mV | 112.7 mV | fs_hot | schematic, autsac_chain | CI, b1b340b |
+| vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply) | at least 100 mV | 149.7 mV | ff_hot at 1.62 V | schematic, autsac_chain | CI, b1b340b |
+| Tail headroom (tail_headroom) | at least 100 mV | 136.7 mV | ss_cold | schematic, autsac_stage | CI, b1b340b |
+| Tail headroom, 10 mismatch samples (tail_headroom_samples) | at least 100 mV | 122.5 mV | ss_cold sample 1 | schematic, autsac_stage | CI, b1b340b |
+| Diode-load current sigma over mean, 10 samples (diode_current_spread) | at most 0.1 | 0.055 | ss_cold | schematic, autsac_stage | CI, b1b340b |
+| Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 402.2 mV | ff_cold | schematic, autsac_stage | CI, b1b340b |
+| The same at 1.62 V and at 1.98 V (az_switch_overdrive_ff_low_supply, _ss_high_supply) | at least 150 mV | 356.0 mV, 469.8 mV | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stage | CI, b1b340b |
+| Default delay over release tau (stagger_default) | at least 5 | 5.49 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, b1b340b |
+| The same, 10 mismatch samples (stagger_default_samples) | at least 5 | 5.48 | ss_hot sample 2 | schematic, autsac_stagger with autsac_chain | CI, b1b340b |
+| The same at 1.62 V and at 1.98 V (stagger_default_ff_low_supply, _ss_high_supply) | at least 5 | 5.78, 5.87 | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stagger with autsac_chain | CI, b1b340b |
+| TZ3 shift at 1.62 V and at 1.98 V (tz3_shift_ff_low_supply, _ss_high_supply) | 15 to 25 mV | 18.1 mV, 22.7 mV | ff_hot at 1.62 V, ss_cold at 1.98 V | schematic, autsac_channel | CI, b1b340b |
+| Switch off to TSTEP edge (tstep_after_switch) | positive | 0.31 ns | ff_cold | schematic, autsac_stagger with autsac_chain | CI, b1b340b |
+| That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.018 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, b1b340b |
+| Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | schematic, autsac_sampler | CI, b1b340b |
+| Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | schematic, autsac_stage switches | CI, b1b340b |
+| Code past the end of the ramp (saturation) | 1023 | 1023 | every corner | schematic, autsac_channel with the logic | CI, b1b340b |
 | Design rules of the drawn chain (chain.toml drc) | no error | none, Magic and KLayout |  | layout, autsac_chain | chain.toml, e5eed27 |
 | Layout against schematic (chain.toml lvs) | match | match |  | layout, autsac_chain | chain.toml, e5eed27 |
 | Stage gains on the chain alone (chain.toml stage_gain1 to 3) | at least 5 | 3.84 and 3.60, missed; 5.85 | ff_hot, ff_hot, ss_hot | extracted autsac_chain | chain.toml, e5eed27 |
@@ -135,7 +138,7 @@ the gain chain's layout with Magic (`make layout`, into `build/layout/`).
 
 | Command | What it does |
 |---|---|
-| `make run` | converts three inputs at the typical corner (ideal codes 100.3, 500.6 and 900.4), each in a window of 32 counts around it, printing each code and its error in LSB, then one past the end of the range (1040.4), whose code must saturate at 1023 |
+| `make run` | converts three inputs at the typical corner (ideal codes 100.3, 500.6 and 900.4), each in a window of 32 counts around it, printing each code, half bit and error in LSB and the 11-bit value and its error in half counts, then one past the end of the range (1040.4), whose code must saturate at 1023 with half = 1 |
 | `make test` | runs the measurement tests on one core beside `signoff run` whole on each configuration in `signoff/` (`autsac.toml` for the channel, `chain.toml` for the drawn chain), and prints `signoff/pending` |
 
 `make bench BENCH=delay CORNER=ss_hot` runs one bench at one corner while designing, and
@@ -154,7 +157,7 @@ runs `make test`.
 |---|---|
 | `layout/` | `autsac_chain.tcl`, the Magic script that draws the gain chain from the kit's device generators and wires it by hand-placed paths |
 | `cells/` | one hand-written SPICE subcircuit a block: `autsac_bias`, `autsac_sampler`, `autsac_chain` with `autsac_stage`, `autsac_stagger` with `autsac_delay` and `autsac_schmitt`, `autsac_latch`, and `autsac_channel`, which wires them |
-| `rtl/` | `autsac_ctrl.sv`, the conversion control and 10-bit counter |
+| `rtl/` | `autsac_ctrl.sv`, the conversion control and 10-bit counter with the half bit |
 | `model/` | the error model (`autsac_model.py`, numpy and scipy) and its bench (`bench.py`), which runs the block runs and the channel's readings at a corner and prints the model's figures |
 | `flow/` | the control logic's OpenROAD flow: its configuration and constraints, `run.sh`, which runs the flow and its timing report (`report.tcl`), and `figures.py`, which prints the flow's figures |
 | `benches/` | ngspice decks named after the figures they print, the testbench parts that they share (`channel_tb.spice`, `reading_tb.spice`, `reading_control.spice`), the model's block runs and readings (`model_blocks.sp`, `model_readings.spice`), the logic benches in `benches/logic/`, and the measurement scripts in `benches/measure/` |
