@@ -73,9 +73,11 @@ meas tran r2c find q2 at=722n
 meas tran r3a find q3 at=760n
 meas tran r3b find q3 at=766n
 meas tran r3c find q3 at=772n
-let taurel1 = 6/ln((r1b-r1a)/(r1c-r1b))
-let taurel2 = 6/ln((r2b-r2a)/(r2c-r2b))
-let taurel3 = 6/ln((r3b-r3a)/(r3c-r3b))
+* A symmetric stage injects almost no differential charge at its release, and then its output does not
+* decay from a step; no time constant is printed for it.
+let decay1 = (r1b-r1a)/(r1c-r1b)
+let decay2 = (r2b-r2a)/(r2c-r2b)
+let decay3 = (r3b-r3a)/(r3c-r3b)
 
 * gains and alpha from the 800 ns step, all stages released
 meas tran b0 find v(bpp) at=798n
@@ -153,9 +155,18 @@ echo "held_margin_mv = $&held_margin"
 echo "az_error_mv = $&az1"
 echo "az_error_mv = $&az2"
 echo "az_error_mv = $&az3"
-echo "tau_rel_ns = $&taurel1"
-echo "tau_rel_ns = $&taurel2"
-echo "tau_rel_ns = $&taurel3"
+if decay1 > 1.05
+  let taurel1 = 6/ln(decay1)
+  echo "tau_rel_ns = $&taurel1"
+end
+if decay2 > 1.05
+  let taurel2 = 6/ln(decay2)
+  echo "tau_rel_ns = $&taurel2"
+end
+if decay3 > 1.05
+  let taurel3 = 6/ln(decay3)
+  echo "tau_rel_ns = $&taurel3"
+end
 echo "tau_conv_ns = $&tauconv"
 .endc
 .end

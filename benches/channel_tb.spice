@@ -1,10 +1,12 @@
 * Autsac channel testbench with the control logic in the loop
 
 * The deck gives the pixel, ramp and tester pins, and the start pulses p1 to p4.
-* The logic starts a conversion at each start pulse, sampled at a rising clock edge P. Strobe 0 is
-* 56 clocks after P, and a strobe follows at every clock edge from there. The preset phase, in which
-* the ramp may move to a window start, begins 52 clocks after P.
-.param vref_v=1.2
+* The logic starts a conversion at each start pulse, sampled at a rising clock edge P: 32 clocks of
+* auto-zero, the release phase, and 4 clocks of preset, in which the ramp may move to a window start.
+* Strobe 0 follows at strobe_at after P, and a strobe at every clock edge from there. release_clocks
+* must be the logic's RELEASE_CYCLES.
+.param vref_v=1.2 release_clocks=28
+.param preset_at={(32+release_clocks)*20n} strobe_at={(36+release_clocks)*20n}
 
 * Supplies and references
 vdd vdd 0 {vdd}

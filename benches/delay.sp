@@ -25,6 +25,9 @@ let strobe = 0
 let read_at = 0
 let ones = 0
 let first_index = -1
+let coarse_stop = strobe0_s + 420e-9
+let threshold_stop = strobe0_s + 840e-9
+let trial_stop = strobe0_s + 520e-9
 alterparam vpix_v = $&vpix_v
 
 * Coarse pass, 1 mV a clock over 20 counts about the pixel, paced after every strobe
@@ -37,10 +40,10 @@ alterparam step = 1m
 alterparam fall = 20
 alterparam pace_shift = 0
 reset
-tran 1n 1570n
+tran 1n $&coarse_stop
 let half = v(vdd)[0] / 2
 while strobe < 40
-  let read_at = 1150e-9 + strobe * 10e-9 + 8e-9
+  let read_at = strobe0_s + strobe * 10e-9 + 8e-9
   meas tran bit find v(dout) at=$&read_at
   if bit > half
     let ones = ones + 1
@@ -68,11 +71,11 @@ alterparam step = 0.2m
 alterparam fall = 20
 alterparam rise = 20
 reset
-tran 0.2n 1990n
-meas tran went_high when v(dout)=$&half rise=1 from=1150n
+tran 0.2n $&threshold_stop
+meas tran went_high when v(dout)=$&half rise=1 from=$&strobe0_s
 meas tran went_low when v(dout)=$&half fall=1 from=went_high
-let high_index = floor((went_high - 1150e-9) / 10e-9)
-let low_index = floor((went_low - 1150e-9) / 10e-9)
+let high_index = floor((went_high - strobe0_s) / 10e-9)
+let low_index = floor((went_low - strobe0_s) / 10e-9)
 let threshold = top - (high_index + (80 - low_index)) * 0.05e-3
 let lag_free_mv = (threshold - vpix_v) * 1e3
 echo "threshold_offset_mv = $&lag_free_mv"
@@ -109,10 +112,10 @@ while trial < 14
   let top = threshold + 16e-3 + phase * 1e-3 / 20e-9
   alterparam top = $&top
   reset
-  tran 0.2n 1670n
-  meas tran crossing when v(vramp)=$&threshold fall=1 from=1150n
+  tran 0.2n $&trial_stop
+  meas tran crossing when v(vramp)=$&threshold fall=1 from=$&strobe0_s
   meas tran decided when v(dout)=$&half rise=1 from=crossing
-  let strobe_index = floor((decided - 1150e-9) / 10e-9)
+  let strobe_index = floor((decided - strobe0_s) / 10e-9)
   let wait = decided - crossing
   echo "trial number $&trial phase $&phase index $&strobe_index wait $&wait"
   if trial = 0

@@ -43,9 +43,9 @@ rs1 ssrc1 tsel1 1k
 * the sampler's lag against the level.
 bpix vpix_src 0 v = 0.7 + released2 * 5m * 0.5 * (1 + tanh((v(azb2) - 0.98 * v(vdd)) / 0.005))
 rpix vpix_src vpix 1k
-vrampbase ramp_base 0 pwl(0 0.7 300n 0.7 310n {0.7 + 0.524*rampdown} 400n {0.7 + 0.524*rampdown}
-+ 2448n {0.7 - 0.5*rampdown})
-vrampsweep ramp_src ramp_base pwl(0 0 300n 0 600n {-22m*sweep} 1200n {22m*sweep} 1500n 0)
+vrampbase ramp_base 0 pwl(0 0.7 600n 0.7 610n {0.7 + 0.524*rampdown} 700n {0.7 + 0.524*rampdown}
++ 2748n {0.7 - 0.5*rampdown})
+vrampsweep ramp_src ramp_base pwl(0 0 600n 0 900n {-22m*sweep} 1500n {22m*sweep} 1800n 0)
 rramp ramp_src vramp 1k
 cramp_line vramp 0 100f
 
@@ -78,8 +78,9 @@ set released2s = ( 0 0 0 0 0 0 0 0 0 1 0 0 )
 set sweeps = ( 0 0 0 0 0 0 0 0 0 0 1 0 )
 set rampdowns = ( 0 0 0 0 0 0 0 0 0 0 0 1 )
 set steps = ( 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.1n 0.2n 0.5n )
-* Frames 0 to 6 end at least 85 ns after their TZ3 at ss_hot, the slowest corner.
-set stops = ( 250n 250n 250n 250n 300n 300n 300n 400n 400n 400n 1500n 2500n )
+* Frames 0 to 9 end at least 85 ns after their TZ3 at ss_hot, the slowest corner, and the sweeps start
+* after TZ3 at code 7 there.
+set stops = ( 400n 400n 400n 400n 550n 550n 550n 650n 650n 650n 1800n 2800n )
 
 let index = 0
 foreach frame $frames

@@ -14,9 +14,9 @@ let top = 0
 let half = 0
 let level = 0
 let first_level = 0
-let fine_stop = 1150e-9 + 21.5 * 20e-9
+let fine_stop = strobe0_s + 21.5 * 20e-9
 let coarse_counts = $coarse_counts
-let coarse_stop = 1150e-9 + (coarse_counts + 1) * 20e-9
+let coarse_stop = strobe0_s + (coarse_counts + 1) * 20e-9
 let follow = $follow
 let strobe = 0
 let read_at = 0
@@ -65,7 +65,7 @@ foreach condition $conditions
     let ones = 0
     let first_index = -1
     while strobe < 2 * coarse_counts
-      let read_at = 1150e-9 + strobe * 10e-9 + 8e-9
+      let read_at = strobe0_s + strobe * 10e-9 + 8e-9
       meas tran bit find v(dout) at=$&read_at
       if bit > half
         let ones = ones + 1
@@ -95,14 +95,15 @@ foreach condition $conditions
   let vdd_v = v(vdd)[0]
   let half = vdd_v / 2
   meas tran step_before find v(xdut.tstep) at=600n
-  meas tran step_after find v(xdut.tstep) at=1100n
+  let step_at = strobe0_s - 50e-9
+  meas tran step_after find v(xdut.tstep) at=$&step_at
   let clk = v(clk)
   let en = v(en)
   let dout = v(dout)
   let ramp = v(vramp)
   if follow = 1 and number = 1
-    meas tran fine when v(dout)=$&half rise=1 from=1150n
-    let first_level = top - floor((fine - 1150e-9) / 10e-9) * 0.1e-3
+    meas tran fine when v(dout)=$&half rise=1 from=$&strobe0_s
+    let first_level = top - floor((fine - strobe0_s) / 10e-9) * 0.1e-3
   end
   wrdata reading{$&number}.txt clk en dout ramp
   echo "reading number $&number condition $condition vpix $&vpix_v vdd $&vdd_v step_before $&step_before step_after $&step_after"

@@ -1,11 +1,12 @@
 * Autsac channel testbench for threshold readings, sequenced by the bench
-* The sequence is the control logic's, with strobe 0 at 1150 ns and a strobe at each clock edge from
-* there. The ramp rests at VREF, moves to its window start inside the preset phase and falls by step a
+* The sequence is the control logic's, with strobe 0 at 1150 ns for a release phase of 20 clocks and
+* a strobe at each clock edge from there. release_clocks must be the logic's RELEASE_CYCLES. The ramp rests at VREF, moves to its window start inside the preset phase and falls by step a
 * clock for fall counts, then rises by step a clock for rise counts.
 
 .param vref_v=1.2 vpix_v=0.7 top=0.732 step=1m fall=64 rise=0
 .param tsel1=0 tsel0=0 dcode2=1 dcode1=0 dcode0=0
-.param strobe0=1150n
+.param release_clocks=28 strobe0={670n+(release_clocks+4)*20n}
+.csparam strobe0_s={strobe0}
 
 * Supplies and references
 vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ cref vref 0 10p
 * Pixel and ramp through their source impedance
 vpixsrc vpix_src 0 {vpix_v}
 rpix vpix_src vpix 1k
-vrampsrc ramp_src 0 pwl(0 {vref_v} 1080n {vref_v} 1100n {top} {strobe0} {top}
+vrampsrc ramp_src 0 pwl(0 {vref_v} {strobe0-70n} {vref_v} {strobe0-50n} {top} {strobe0} {top}
 + {strobe0+fall*20n} {top-fall*step} {strobe0+(fall+rise)*20n} {top-(fall-rise)*step})
 rramp ramp_src vramp 1k
 cramp_line vramp 0 100f
@@ -38,9 +39,9 @@ rts1 ts1_src tsel1 1k
 vts0 ts0_src 0 {tsel0*vdd}
 rts0 ts0_src tsel0 1k
 
-* Sequence: auto-zero 30 to 670 ns, en from the falling edge at 1140 ns
+* Sequence: auto-zero 30 to 670 ns, en from the falling edge before strobe 0
 vazsrc laz 0 pwl(0 0 30n 0 30.1n {vdd} 670n {vdd} 670.1n 0)
-vensrc len 0 pwl(0 0 1140n 0 1140.1n {vdd})
+vensrc len 0 pwl(0 0 {strobe0-10n} 0 {strobe0-9.9n} {vdd})
 
 * Output drivers of the logic
 .subckt tb_buffer in out vdd vss

@@ -12,26 +12,26 @@ ibias vdd nbias 2u
 xbias nbias pbias vdd 0 autsac_bias
 
 * auto-zero pulses
-* One conversion frame is 640 ns of auto-zero and 400 ns of release, twelve frames in one run.
+* One conversion frame is 640 ns of auto-zero and the release phase, twelve frames in one run.
+* release_clocks must be the logic's RELEASE_CYCLES.
 * Frames 0 to 7 walk the codes 0 to 7 with TSEL = 00. Frame 8 repeats code 7 with a 5 mV step on
 * bpp 5 ns after AZ falls, so frame 8 minus frame 7 is the bare release response of stage 1.
 * Frames 9, 10 and 11 hold the default code with TSEL = 01, 10 and 11.
-vazsrc azsrc 0 pwl(0 {vdd} 640n {vdd} 640.1n 0 1040n 0 1040.1n {vdd} 1680n {vdd} 1680.1n 0 2080n 0
-+ 2080.1n {vdd} 2720n {vdd} 2720.1n 0 3120n 0 3120.1n {vdd} 3760n {vdd} 3760.1n 0 4160n 0 4160.1n {vdd}
-+ 4800n {vdd} 4800.1n 0 5200n 0 5200.1n {vdd} 5840n {vdd} 5840.1n 0 6240n 0 6240.1n {vdd} 6880n {vdd}
-+ 6880.1n 0 7280n 0 7280.1n {vdd} 7920n {vdd} 7920.1n 0 8320n 0 8320.1n {vdd} 8960n {vdd} 8960.1n 0
-+ 9360n 0 9360.1n {vdd} 10000n {vdd} 10000.1n 0 10400n 0 10400.1n {vdd} 11040n {vdd} 11040.1n 0
-+ 11440n 0 11440.1n {vdd} 12080n {vdd} 12080.1n 0 12480n 0 12480.1n {vdd})
+.param release_clocks=28 frame={640n+release_clocks*20n}
+.csparam frame_s={frame}
+vazsrc azsrc 0 pulse({vdd} 0 640n 0.1n 0.1n {frame-640.2n} {frame})
 raz azsrc az 1k
 
 * code and test select, changed halfway through each auto-zero phase
-vd0 dsrc0 0 pwl(0 0 1360n 0 1360.1n {vdd} 2400n {vdd} 2400.1n 0 3440n 0 3440.1n {vdd} 4480n {vdd}
-+ 4480.1n 0 5520n 0 5520.1n {vdd} 6560n {vdd} 6560.1n 0 7600n 0 7600.1n {vdd} 9680n {vdd} 9680.1n 0)
-vd1 dsrc1 0 pwl(0 0 2400n 0 2400.1n {vdd} 4480n {vdd} 4480.1n 0 6560n 0 6560.1n {vdd} 9680n {vdd}
-+ 9680.1n 0)
-vd2 dsrc2 0 pwl(0 0 4480n 0 4480.1n {vdd})
-vs0 ssrc0 0 pwl(0 0 9680n 0 9680.1n {vdd} 10720n {vdd} 10720.1n 0 11760n 0 11760.1n {vdd})
-vs1 ssrc1 0 pwl(0 0 10720n 0 10720.1n {vdd})
+.param at1={frame+320n} at2={2*frame+320n} at3={3*frame+320n} at4={4*frame+320n} at5={5*frame+320n}
+.param at6={6*frame+320n} at7={7*frame+320n} at9={9*frame+320n} at10={10*frame+320n} at11={11*frame+320n}
+vd0 dsrc0 0 pwl(0 0 {at1} 0 {at1+0.1n} {vdd} {at2} {vdd} {at2+0.1n} 0 {at3} 0 {at3+0.1n} {vdd} {at4} {vdd}
++ {at4+0.1n} 0 {at5} 0 {at5+0.1n} {vdd} {at6} {vdd} {at6+0.1n} 0 {at7} 0 {at7+0.1n} {vdd} {at9} {vdd} {at9+0.1n} 0)
+vd1 dsrc1 0 pwl(0 0 {at2} 0 {at2+0.1n} {vdd} {at4} {vdd} {at4+0.1n} 0 {at6} 0 {at6+0.1n} {vdd} {at9} {vdd}
++ {at9+0.1n} 0)
+vd2 dsrc2 0 pwl(0 0 {at4} 0 {at4+0.1n} {vdd})
+vs0 ssrc0 0 pwl(0 0 {at9} 0 {at9+0.1n} {vdd} {at10} {vdd} {at10+0.1n} 0 {at11} 0 {at11+0.1n} {vdd})
+vs1 ssrc1 0 pwl(0 0 {at10} 0 {at10+0.1n} {vdd})
 rd0 dsrc0 dcode0 1k
 rd1 dsrc1 dcode1 1k
 rd2 dsrc2 dcode2 1k
@@ -39,7 +39,7 @@ rs0 ssrc0 tsel0 1k
 rs1 ssrc1 tsel1 1k
 
 * pixel side held at vref, with the step of frame 8
-vbpp bppsrc 0 pwl(0 1.2 8965n 1.2 8965.1n 1.205 9500n 1.205 9500.1n 1.2)
+vbpp bppsrc 0 pwl(0 1.2 {8*frame+645n} 1.2 {8*frame+645.1n} 1.205 {9*frame+140n} 1.205 {9*frame+140.1n} 1.2)
 rbpp bppsrc bpp 1k
 rbpn vref bpn 1k
 
@@ -88,7 +88,15 @@ set tmid_s = "$&tmid"
 
 save v(azb1) v(azb2) v(azb3) v(tstep) v(mid) i(vstag) v(xchain.xst1.az)
 + v(xchain.o1p) v(xchain.o1n) v(xchain.g1p) v(xchain.g1n)
-tran 0.1n 12490n
+let stop = 12*frame_s + 10e-9
+tran 0.1n $&stop
+let frame4 = 4*frame_s
+let frame5 = 5*frame_s
+let idle_from = frame5 - 100e-9
+let idle_to = frame5 - 10e-9
+let off00_to = 9*frame_s + 40e-9
+let off11_from = 11*frame_s + 360e-9
+let off11_to = 12*frame_s
 set tranplot = $curplot
 
 * delays per code, frames 0 to 7
@@ -106,19 +114,21 @@ foreach k 0 1 2 3 4 5 6 7
   let tdsecond[$k] = (t3 - t2)*1e9
   let fall[$k] = (f3 - f1)*1e9
   if $k = 4
-    let idleafter = (5100e-9 - t3)*1e9
+    let idleafter = (idle_from - t3)*1e9
   end
 end
 let span7 = (t3 - t1)*1e9
 set edge7_s = "$&t2"
 
 * supply current of the default-code frame
-* A whole conversion adds the 80 ns preset and 1024 counts of 20 ns, in which the stagger sits
-* idle as it does late in the release phase, so the idle current is taken there and weighted in.
+* A whole conversion adds the 80 ns preset and 1024 counts of 20 ns to the frame, in which the
+* stagger sits idle as it does late in the release phase, so the idle current is taken there and
+* weighted in.
 let isup = -i(vstag)*1e6
-meas tran iframe avg isup from=4160n to=5200n
-meas tran iidle avg isup from=5100n to=5190n
-let idd = (iframe*1040 + iidle*(80 + 1024*20))/(1040 + 80 + 1024*20)
+meas tran iframe avg isup from=$&frame4 to=$&frame5
+meas tran iidle avg isup from=$&idle_from to=$&idle_to
+let frame_ns = frame_s*1e9
+let idd = (iframe*frame_ns + iidle*(80 + 1024*20))/(frame_ns + 80 + 1024*20)
 
 * test step on TZ1, frame 9
 meas tran t1s when v(azb1)=v(mid) rise=10
@@ -150,11 +160,11 @@ meas tran ts3 when v(tstep)=$tmid_s fall=2
 let lag3 = (ts3 - t3s)*1e9
 
 * TSEL = 00 in frames 0 to 8 and 11 in frame 11 hold the step low
-meas tran off00 max v(tstep) from=0 to=9400n
-meas tran off11 max v(tstep) from=11800n to=12480n
+meas tran off00 max v(tstep) from=0 to=$&off00_to
+meas tran off11 max v(tstep) from=$&off11_from to=$&off11_to
 
 * release tau of stage 1
-* Frame 8 minus frame 7, 1040 ns apart, leaves stage 1's response to the bpp step alone, with
+* Frame 8 minus frame 7, one frame apart, leaves stage 1's response to the bpp step alone, with
 * its own injection and the stage-2 release removed. The tau comes from three equally spaced
 * points between 40 % and 80 % of the response, tau = h / ln(d1 / d2), which needs no final value.
 * The response opens with a jump of about 15 % fed through the pair's gate-drain capacitance, and
@@ -162,8 +172,8 @@ meas tran off11 max v(tstep) from=11800n to=12480n
 * against that value read the tau 10 % short. The gain is read 1 ns before TZ2 of frame 7.
 linearize v(xchain.o1p) v(xchain.o1n) v(xchain.g1p) v(xchain.g1n)
 let dt = 0.1e-9
-let shift = 1040e-9/dt
-let first = floor(7920e-9/dt)
+let shift = floor(frame_s/dt + 0.5)
+let first = floor((7*frame_s + 640e-9)/dt)
 let last = floor(($edge7_s - 1e-9)/dt)
 let out7 = v(xchain.o1p)[first,last] - v(xchain.o1n)[first,last]
 let out8 = v(xchain.o1p)[first+shift,last+shift] - v(xchain.o1n)[first+shift,last+shift]

@@ -11,16 +11,17 @@ ibias vdd nbias 2u
 xbias nbias pbias vdd 0 autsac_bias
 
 * auto-zero pulses
-* Three frames of 640 ns auto-zero and 400 ns release. Frame 0 runs the default code 100, frames
+* Three frames of 640 ns auto-zero and the release phase. Frame 0 runs the default code 100, frames
 * 1 and 2 code 111, and frame 2 adds a 5 mV step on bpp 5 ns after AZ falls, so frame 2 minus
 * frame 1 is the bare release response of stage 1.
-vazsrc azsrc 0 pwl(0 {vdd} 640n {vdd} 640.1n 0 1040n 0 1040.1n {vdd} 1680n {vdd} 1680.1n 0 2080n 0
-+ 2080.1n {vdd} 2720n {vdd} 2720.1n 0 3120n 0 3120.1n {vdd})
+.param release_clocks=28 frame={640n+release_clocks*20n}
+.csparam frame_s={frame}
+vazsrc azsrc 0 pulse({vdd} 0 640n 0.1n 0.1n {frame-640.2n} {frame})
 raz azsrc az 1k
 
 * code, changed halfway through the second auto-zero phase
-vd0 dsrc0 0 pwl(0 0 1360n 0 1360.1n {vdd})
-vd1 dsrc1 0 pwl(0 0 1360n 0 1360.1n {vdd})
+vd0 dsrc0 0 pwl(0 0 {frame+320n} 0 {frame+320.1n} {vdd})
+vd1 dsrc1 0 pwl(0 0 {frame+320n} 0 {frame+320.1n} {vdd})
 vd2 dsrc2 0 {vdd}
 rd0 dsrc0 dcode0 1k
 rd1 dsrc1 dcode1 1k
@@ -29,7 +30,7 @@ rs0 0 tsel0 1k
 rs1 0 tsel1 1k
 
 * pixel side held at vref, with the step of frame 2
-vbpp bppsrc 0 pwl(0 1.2 2725n 1.2 2725.1n 1.205)
+vbpp bppsrc 0 pwl(0 1.2 {2*frame+645n} 1.2 {2*frame+645.1n} 1.205)
 rbpp bppsrc bpp 1k
 rbpn vref bpn 1k
 
@@ -48,7 +49,8 @@ cloadn outn 0 10f
 
 .control
 save v(azb1) v(azb2) v(azb3) v(mid) v(xchain.o1p) v(xchain.o1n)
-tran 0.1n 3100n
+let stop = 3*frame_s - 20e-9
+tran 0.1n $&stop
 
 * delays of frame 0
 meas tran t1 when v(azb1)=v(mid) rise=1
@@ -73,8 +75,8 @@ set second_s = "$&second"
 * loop settles, and a fit against that value read the tau 10 % short.
 linearize v(xchain.o1p) v(xchain.o1n)
 let dt = 0.1e-9
-let shift = 1040e-9/dt
-let start = floor(1680e-9/dt)
+let shift = floor(frame_s/dt + 0.5)
+let start = floor((frame_s + 640e-9)/dt)
 let last = floor(($edge1_s - 1e-9)/dt)
 let out1 = v(xchain.o1p)[start,last] - v(xchain.o1n)[start,last]
 let out2 = v(xchain.o1p)[start+shift,last+shift] - v(xchain.o1n)[start+shift,last+shift]

@@ -21,19 +21,22 @@ XCALN g1n vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XST1 g1p g1n o1p o1n azb1 nbias pbias vdd vss autsac_stage
 
 * coupling to stage 2
-* 4.8x4.8 um, 50 fF: keeps tau_rel under 10 ns at ss_hot, with a coupling loss near 0.83
-XCC1P g2p o1p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-XCC1N g2n o1n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+* 8.4x8.4 um, 146 fF: the gain of stage 1 with its coupling loss stays above 5 on the drawn
+* wiring of the stage-2 input; the release tau rises to about 19 ns at ss_hot, and the stagger's
+* delays with it
+XCC1P g2p o1p sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
+XCC1N g2n o1n sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 XST2 g2p g2n o2p o2n azb2 nbias pbias vdd vss autsac_stage
 
 * coupling to stage 3
-* same 50 fF as into stage 2
-XCC2P g3p o2p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-XCC2N g3n o2n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+* same 146 fF as into stage 2
+XCC2P g3p o2p sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
+XCC2N g3n o2n sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 XST3 g3p g3n outp outn azb3 nbias pbias vdd vss autsac_stage
 
 * wiring
 * The chain is drawn (layout/autsac_chain.tcl), so it carries no ideal wire capacitors, which its
-* layout could not match. Its extraction has about 13 fF on each later stage input and 23 to 33 fF
-* on each stage output; the channel's benches do not yet simulate it (signoff/pending, chain_layout).
+* layout could not match. Its extraction has about 7 fF of wiring on each later stage input and 11 to
+* 17 fF on each stage output, besides 7 fF between Cc's own plates; the channel's benches do not yet
+* simulate it (signoff/pending, chain_layout).
 .ends autsac_chain

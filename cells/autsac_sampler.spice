@@ -54,4 +54,19 @@ XMT1P vref phi1b bpn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 
 XMT2N vref phi2 bpn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to XMS2N
 XMT2P vref phi2b bpn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to XMS2P
 
+* wiring, switch gates
+* phi1, phi2 and their inverses run across the block to the pixel or ramp switch and its twin.
+CWPHI1 phi1 vss 5f
+CWPHI1B phi1b vss 5f
+CWPHI2 phi2 vss 5f
+CWPHI2B phi2b vss 5f
+
+* wiring, track logic and non-overlap
+* Short nets between neighbouring gates, each side equal to the other. Nodes inside a series stack share
+* diffusion and carry none.
+CWTRACK track vss 2f
+CWTRACKB trackb vss 2f
+CWNA na vss 2f
+CWNB nb vss 2f
+
 .ends

@@ -30,10 +30,10 @@ XMD2BN d2 d2n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1
 * input device's gate on its drain. The replica diode then carries the stage's diode-load current
 * I_d, half the tail less the source, with the tail at the stage's own drain level. Its node vrep
 * is the ramp reset level and the gate of every copy of I_d in the delay cells.
-XMRT vtail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ half the width of XMTAIL
+XMRT vtail nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ half the width of XMTAIL
 XMRI vrep vrep vtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMINP
-XMRS vrep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=4 as=0.928 ad=0.928 ps=7.0 pd=7.0 $ as XMSRCP
-XMRD vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1.5 as=0.261 ad=0.261 ps=2.38 pd=2.38 $ as XMDIOP
+XMRS vrep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=4 as=1.334 ad=1.334 ps=9.78 pd=9.78 $ as XMSRCP
+XMRD vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMDIOP
 
 * wiring to both delay cells
 CW0 d0 vss 2f

@@ -6,20 +6,22 @@
 # It writes autsac_chain.mag, its device cells and autsac_chain.gds in the current folder.
 #
 # Floor plan, bottom to top:
+#   channel 0          the bottom plates of the input capacitors, out to the ports on the left
 #   input capacitors   Cal, Cpix, Cramp and Ct, each beside its twin in the same orientation
 #   stage 1, 2, 3      stacked, each of them:
-#     vss rail           metal1 over the NMOS guard rings
-#     NMOS row           input pair A B B A between dummies at the axis, switches, tails outside
-#     channel            one metal3 track a net, the bias lines outside the rails; metal2 drops
-#                        from the transistors and metal4 lines from the capacitors, each with its
-#                        via on its own track only
-#     PMOS row           loads, sources, switches and clamps
-#     vdd rail           metal1 over the PMOS guard rings
-#   Each coupling capacitor pair lies over the NMOS row of the stage that it feeds, so that its top
-#   plate reaches that stage's inputs and its bottom plate the stage before in a few um.
-# Each stage is mirrored about its axis, P side to the left. The two tracks of a differential pair
-# have the same span with a free pitch between them and beside them, so every AZ, AZB and TSTEP path
-# crosses a stage's P and N inputs alike, and the pair couples little to itself or its neighbours.
+#     coupling caps      the pair that feeds the stage, under its input channel (stages 2 and 3)
+#     input channel      the stage's two inputs, reached from the far ends of the pair's gates and
+#                        the switches, in the notch between the tails
+#     NMOS row           input pair A B B A between dummies at the axis, native switches, tails
+#                        outside; vss rail in metal1 over the guard rings
+#     channel            vss, nbias, the tail, the inner switch gate and the two outputs, which lie
+#                        next to the PMOS row
+#     PMOS row           clamps at the axis, switches, loads and sources, in one well; vdd rail
+#     supply channel     azb, pbias and vdd, reached from the far ends of the PMOS devices
+# Each stage is mirrored about its axis, the outn devices to the left and the outp devices to the
+# right. No output track or drop crosses an input track, and the PMOS switch's input rises to metal4
+# to cross the channel, since the stage's gain multiplies the coupling from an input to the output of
+# its own stage. The two input tracks share one span, so a line that crosses one crosses its twin.
 # Units are um.
 
 drc off
@@ -93,46 +95,58 @@ proc via1 {x y} {
 }
 
 # Guard-ring bands in metal1 on the channel side, where the rails run: the top of an NMOS row and the
-# bottom of a PMOS row. A clamp's ring is its own net, so its band is on the far side.
+# bottom of a PMOS row.
 set NARGS [list nf 1 guard 1 topc 1 botc 1 viagt 100 viagb 0]
 set PARGS [list nf 1 guard 1 topc 1 botc 1 viagb 100 viagt 0]
-set CARGS [list nf 1 guard 1 topc 1 botc 1 viagt 100 viagb 0]
 
 # One transistor with its connections to channel ch. side n: a row below the channel whose rings hang
 # from the vss rail at ybase, wires go up; side p: a row above whose rings stand on the vdd rail at
 # ybase, wires go down. Every via sits at the channel end of its stripe or pad, so the drops are short.
-# left and right are the nets of the two stripes; ring is the guard ring's net when it is not the
-# rail's. diode = -1 or 1 ties the gate to the left or right stripe in metal1 (the clamp). The drop of
-# a stripe whose net is far leaves 1.05 um from the device's centre, away from its gate's drop (the
-# input pair's drains, whose coupling to the gates the stage's gain multiplies).
-proc mos {name model side w l cx ybase ch left gate right {ring ""} {diode 0} {far ""}} {
-    global GPAD M2 NARGS PARGS CARGS
+# left and right are the nets of the two stripes. diode = -1 or 1 ties the gate to the left or right
+# stripe in metal1 (the clamps and loads). The drop of a stripe whose net is far leaves 1.05 um from
+# the device's centre, away from its gate's drop (the input pair's drains, whose coupling to the gates
+# the stage's gain multiplies). A net in down leaves at the far end, into the input channel below an
+# NMOS row or the supply channel above a PMOS row, and a stripe whose net is high rises to metal4
+# there and crosses to the input channel.
+proc mos {name model side w l cx ybase ch left gate right {diode 0} {far ""} {high ""} {down ""}} {
+    global GPAD M2 NARGS PARGS
     set kind [expr {$side eq "n" ? "n" : "p"}]
-    set args [list w $w l $l {*}[expr {$side eq "n" ? $NARGS : ($ring ne "" ? $CARGS : $PARGS)}]]
+    set args [list w $w l $l {*}[expr {$side eq "n" ? $NARGS : $PARGS}]]
     lassign [fixed_size $model {*}$args] hw hh
     set dir [expr {$side eq "n" ? 1 : -1}]
-    # a clamp keeps 0.6 um off the vdd rail, which its ring must not touch
-    set off [expr {$ring ne "" ? 0.6 : 0.0}]
-    set cy [expr {$ybase - $dir * ($hh + $off)}]
+    set cy [expr {$ybase - $dir * $hh}]
     lassign [generate $name $model {*}$args] f sx sy
     move_origin $f $sx $sy $cx $cy
     set ::BOX($name) [list [expr {$cx - $hw}] [expr {$cy - $hh}] [expr {$cx + $hw}] [expr {$cy + $hh}]]
     set xs [expr {$l / 2.0 + 0.145}]
     set g $GPAD($kind)
+    set fch [expr {$side eq "n" ? "${ch}g" : "${ch}u"}]
     # stripes: via1 at the channel end, on a metal1 jog outwards when the stripe is close to the gate,
     # so that the drops of a short device keep the metal2 spacing
     foreach sgn {-1 1} net [list $left $right] {
         set x [expr {$cx + $sgn * $xs}]
         set xd [expr {$cx + $sgn * max($xs, $net eq $far ? 1.05 : 0.6)}]
-        set yv [expr {$cy + $dir * ($w / 2.0 - 0.16)}]
+        set end [expr {$net in $down ? -1 : 1}]
+        set yv [expr {$cy + $end * $dir * ($w / 2.0 - 0.16)}]
         if {$xd != $x} { R metal1 $x [expr {$yv - 0.16}] $xd [expr {$yv + 0.16}] }
         via1 $xd $yv
-        lappend M2 [list $xd $yv $net $ch $name]
+        if {$net in $down} {
+            lappend M2 [list $xd $yv $net $fch $name]
+        } elseif {$net eq $high} {
+            R metal2 [expr {$xd - 0.2}] [expr {$yv - 0.2}] [expr {$xd + 0.2}] [expr {$yv + 0.2}]
+            R via2 [expr {$xd - 0.14}] [expr {$yv - 0.14}] [expr {$xd + 0.14}] [expr {$yv + 0.14}]
+            R metal3 [expr {$xd - 0.25}] [expr {$yv - 0.25}] [expr {$xd + 0.25}] [expr {$yv + 0.25}]
+            R via3 [expr {$xd - 0.16}] [expr {$yv - 0.16}] [expr {$xd + 0.16}] [expr {$yv + 0.16}]
+            R metal4 [expr {$xd - 0.2}] [expr {$yv - 0.2}] [expr {$xd + 0.2}] [expr {$yv + 0.2}]
+            lappend ::M4 [list $xd $yv $net ${ch}g $name]
+        } else {
+            lappend M2 [list $xd $yv $net $ch $name]
+        }
     }
     # the unused gate pad, widened to the metal1 minimum area away from its stripes: the far one, or
-    # the near one of a diode, whose gate is tied on the far side
+    # the near one of a diode, whose gate is tied on the far side, or of a gate taken down
     set hl [expr {max($l / 2.0 - 0.02, 0.145)}]
-    set e [expr {$diode ? 1 : -1}]
+    set e [expr {($diode || $gate in $down) ? 1 : -1}]
     set yu [expr {$cy + $e * $dir * ($w / 2.0 + $g)}]
     R metal1 [expr {$cx - $hl}] [expr {$yu - $e * $dir * 0.13}] [expr {$cx + $hl}] [expr {$yu + $e * $dir * 0.17}]
     if {$diode} {
@@ -141,17 +155,15 @@ proc mos {name model side w l cx ybase ch left gate right {ring ""} {diode 0} {f
         set xl [expr {$cx + $diode * $xs}]
         R metal1 $xl [expr {$yg - 0.115}] $cx [expr {$yg + 0.115}]
         R metal1 [expr {$xl - 0.115}] [expr {$cy - $dir * ($w / 2.0 - 0.2)}] [expr {$xl + 0.115}] [expr {$yg - $dir * 0.115}]
+    } elseif {$gate in $down} {
+        set yg [expr {$cy - $dir * ($w / 2.0 + $g + 0.05)}]
+        via1 $cx $yg
+        lappend M2 [list $cx $yg $gate $fch $name]
     } else {
         # via1 0.05 um past the pad centre, clear of the stripe ends
         set yg [expr {$cy + $dir * ($w / 2.0 + $g + 0.05)}]
         via1 $cx $yg
         lappend M2 [list $cx $yg $gate $ch $name]
-    }
-    # a ring of its own net: via1 on its band, on the far side
-    if {$ring ne ""} {
-        set yr [expr {$cy - $dir * $hh}]
-        via1 $cx $yr
-        lappend M2 [list $cx $yr $ring $ch $name]
     }
     return [list $hw $hh]
 }
@@ -160,9 +172,16 @@ proc mos {name model side w l cx ybase ch left gate right {ring ""} {diode 0} {f
 # Sizes are those of autsac_stage, split into units where a device is wide. Nets of stage k: inputs
 # g{k}p g{k}n, outputs o{k}p o{k}n (outp outn after stage 3), tail t{k}, switch gates az{k} (inside)
 # and azb{k} (port).
+set PAIR_W 2.0      ;# input pair unit, two a side
+set TAIL_W 15.0     ;# tail unit, two a side
+set SRC_W 4.6
+set DIO_W 0.84
+set DIO_L 0.84
+set CC_S 8.4
+set CLAMP_L 0.8
 set GAPN 0.6        ;# between NMOS rings
 set GAPP 0.6        ;# between PMOS rings that share the vdd well
-set GAPW 2.0        ;# around a clamp, whose well is its own (well spacing 1.27 um)
+set GAPW 2.0        ;# between the loads' well and the inverter's (well spacing 1.27 um)
 
 proc swap {net} {
     if {[string index $net end] eq "p"} { return "[string range $net 0 end-1]n" }
@@ -175,48 +194,49 @@ proc stage_nets {k} {
     return [list g${k}p g${k}n $op $on t$k az$k azb$k]
 }
 
-# Row entries from the axis outwards on the right-hand (N) side: name model w l outer gate inner
-# ring diode gap. The left-hand twin has the nets swapped p <-> n and its name ends in P.
+# Row entries from the axis outwards on the right-hand side, which holds the outp cluster: name,
+# the left-hand twin's name, model w l outer gate inner diode gap. The twin has the nets
+# swapped p <-> n.
 proc stage_rows {k} {
     lassign [stage_nets $k] ip in op on t az azb
     set nrow [list \
-        [list SWNN sky130_fd_pr__nfet_03v3_nvt 0.7 0.9 $op $az $in "" 0 $::GAPN] \
-        [list TAILN1 sky130_fd_pr__nfet_01v8 10 2 vss nbias $t "" 0 $::GAPN] \
-        [list TAILN2 sky130_fd_pr__nfet_01v8 10 2 vss nbias $t "" 0 $::GAPN]]
+        [list SWNN SWNP sky130_fd_pr__nfet_03v3_nvt 0.7 0.9 $op $az $in 0 $::GAPN] \
+        [list TAILN1 TAILP1 sky130_fd_pr__nfet_01v8 $::TAIL_W 2 vss nbias $t 0 $::GAPN] \
+        [list TAILN2 TAILP2 sky130_fd_pr__nfet_01v8 $::TAIL_W 2 vss nbias $t 0 $::GAPN]]
     set prow [list \
-        [list DION sky130_fd_pr__pfet_01v8_lvt 0.9 1.5 vdd $on $on "" 0 $::GAPP] \
-        [list SRCN sky130_fd_pr__pfet_01v8 3.2 4 vdd pbias $on "" 0 1.7] \
-        [list SWPN sky130_fd_pr__pfet_01v8 0.42 0.35 $op $azb $in "" 0 $::GAPP] \
-        [list CLN sky130_fd_pr__pfet_01v8_lvt 0.42 1.2 $op $op $on $on 1 $::GAPW]]
+        [list CLN CLP sky130_fd_pr__pfet_01v8_lvt 0.42 $::CLAMP_L $op $op $on 1 $::GAPP] \
+        [list SWPN SWPP sky130_fd_pr__pfet_01v8 0.42 0.35 $op $azb $in 0 $::GAPP] \
+        [list DIOP DION sky130_fd_pr__pfet_01v8_lvt $::DIO_W $::DIO_L vdd $op $op -1 $::GAPP] \
+        [list SRCP SRCN sky130_fd_pr__pfet_01v8 $::SRC_W 4 vdd pbias $op 0 $::GAPP]]
     return [list $nrow $prow]
 }
 
 # Places stage k with its axis at x0, its vss rail at yn and its vdd rail at yp, wired to channel k.
 # Returns the stage's x extent.
 proc stage {k x0 yn yp} {
-    global GAPN GAPP GAPW BOX NARGS PARGS CARGS
+    global GAPN GAPP GAPW BOX NARGS PARGS
     lassign [stage_rows $k] nrow prow
     lassign [stage_nets $k] ip in op on t az azb
     # input pair: units of w = 2 um; A is the P input (drain on), B the N input (drain op)
-    lassign [fixed_size sky130_fd_pr__nfet_01v8_lvt w 2 l 0.35 {*}$NARGS] hwu
+    lassign [fixed_size sky130_fd_pr__nfet_01v8_lvt w $::PAIR_W l 0.35 {*}$NARGS] hwu
     set pu [expr {2 * $hwu + $GAPN}]
     foreach {name pos gate drain} [list MINN_B1 -0.5 $in $op MINN_B2 0.5 $in $op \
                                         MINP_A1 -1.5 $ip $on MINP_A2 1.5 $ip $on] {
         set cx [expr {$x0 + $pos * $pu}]
         if {$pos < 0} { set l $drain; set r $t } else { set l $t; set r $drain }
-        mos S${k}_$name sky130_fd_pr__nfet_01v8_lvt n 2 0.35 $cx $yn $k $l $gate $r "" 0 $drain
+        mos S${k}_$name sky130_fd_pr__nfet_01v8_lvt n $::PAIR_W 0.35 $cx $yn $k $l $gate $r 0 $drain "" $gate
     }
     foreach {name pos} {DUMMYL -2.5 DUMMYR 2.5} {
-        mos S${k}_$name sky130_fd_pr__nfet_01v8_lvt n 2 0.35 [expr {$x0 + $pos * $pu}] $yn $k vss vss vss
+        mos S${k}_$name sky130_fd_pr__nfet_01v8_lvt n $::PAIR_W 0.35 [expr {$x0 + $pos * $pu}] $yn $k vss vss vss
     }
     set edge [expr {2.5 * $pu + $hwu}]
     foreach e $nrow {
-        lassign $e name model w l outer gate inner ring diode gap
+        lassign $e name nm model w l outer gate inner diode gap
         lassign [fixed_size $model w $w l $l {*}$NARGS] hw
         set d [expr {$edge + $gap + $hw}]
-        mos S${k}_$name $model n $w $l [expr {$x0 + $d}] $yn $k $inner $gate $outer
-        set nm [string map {N1 P1 N2 P2 SWNN SWNP} $name]
-        mos S${k}_$nm $model n $w $l [expr {$x0 - $d}] $yn $k [swap $outer] [swap $gate] [swap $inner]
+        set down [expr {$name eq "SWNN" ? $inner : ""}]
+        mos S${k}_$name $model n $w $l [expr {$x0 + $d}] $yn $k $inner $gate $outer 0 "" "" $down
+        mos S${k}_$nm $model n $w $l [expr {$x0 - $d}] $yn $k [swap $outer] [swap $gate] [swap $inner] 0 "" "" [swap $down]
         set edge [expr {$d + $hw}]
     }
     set nedge $edge
@@ -224,15 +244,18 @@ proc stage {k x0 yn yp} {
     set edge 0.0
     set first 1
     foreach e $prow {
-        lassign $e name model w l outer gate inner ring diode gap
-        set a [list w $w l $l {*}[expr {$ring eq "" ? $PARGS : $CARGS}]]
+        lassign $e name nm model w l outer gate inner diode gap
+        set a [list w $w l $l {*}$PARGS]
         lassign [fixed_size $model {*}$a] hw
         set d [expr {$first ? $gap / 2.0 + $hw : $edge + $gap + $hw}]
         set first 0
-        set sring [expr {$ring eq "" ? "" : [swap $ring]}]
-        mos S${k}_$name $model p $w $l [expr {$x0 + $d}] $yp $k $inner $gate $outer $ring $diode
-        set nm [string map {DION DIOP SRCN SRCP CLN CLP SWPN SWPP} $name]
-        mos S${k}_$nm $model p $w $l [expr {$x0 - $d}] $yp $k [swap $outer] [swap $gate] [swap $inner] $sring [expr {-$diode}]
+        # the switch's gate and output drops run down past the outer drains of the pair, and keep clear
+        # of them; its input rises to metal4 and crosses the channel there, away from every output drop
+        if {$name eq "SWPN"} { set d [expr {max($d, 1.5 * $pu + 1.05 + 0.5)}] }
+        set high [expr {$name eq "SWPN" ? $inner : ""}]
+        set up [list vdd pbias $azb]
+        mos S${k}_$name $model p $w $l [expr {$x0 + $d}] $yp $k $inner $gate $outer $diode "" $high $up
+        mos S${k}_$nm $model p $w $l [expr {$x0 - $d}] $yp $k [swap $outer] [swap $gate] [swap $inner] [expr {-$diode}] "" [swap $high] $up
         set edge [expr {$d + $hw}]
     }
     # the switch-gate inverter at the left end, its two devices one above the other
@@ -241,11 +264,16 @@ proc stage {k x0 yn yp} {
     set hwi [expr {max($hwi, $hwn)}]
     set xi [expr {$x0 - max($edge + $GAPW, $nedge + $GAPN) - $hwi}]
     mos S${k}_INVN sky130_fd_pr__nfet_01v8 n 0.42 0.15 $xi $yn $k vss $azb $az
-    mos S${k}_INVP sky130_fd_pr__pfet_01v8 p 0.42 0.15 $xi $yp $k vdd $azb $az
+    # the NMOS gate rises past the PMOS one to the supply channel, where azb runs
+    set i [lsearch -exact -index 4 $::M2 S${k}_INVN]
+    foreach rec [lrange $::M2 $i end] {
+        if {[lindex $rec 2] eq $azb} { lset ::M2 [lsearch -exact $::M2 $rec] 3 ${k}u }
+    }
+    mos S${k}_INVP sky130_fd_pr__pfet_01v8 p 0.42 0.15 $xi $yp $k vdd $azb $az 0 "" "" [list vdd $azb]
     set left [expr {$xi - $hwi}]
     set right [expr {$x0 + max($edge, $nedge)}]
     # one vdd well under the loads, sources and switches, and one under the inverter
-    foreach grp [list [list DIOP DION SRCP SRCN SWPP SWPN] [list INVP]] {
+    foreach grp [list [list CLP CLN DIOP DION SRCP SRCN SWPP SWPN] [list INVP]] {
         set x1 1e9; set x2 -1e9; set y2 -1e9
         foreach n $grp {
             lassign $BOX(S${k}_$n) a b c d
@@ -258,7 +286,7 @@ proc stage {k x0 yn yp} {
     via1 $xr $yn
     lappend ::M2 [list $xr $yn vss $k rail]
     via1 $xr $yp
-    lappend ::M2 [list $xr $yp vdd $k rail]
+    lappend ::M2 [list $xr $yp vdd ${k}u rail]
     return [list [expr {$xr - 0.6}] $right]
 }
 
@@ -314,11 +342,13 @@ proc drops {recs layer w via vh} {
 
 proc draw_channels {} {
     global M2 M4 W2 W4 TW TY
-    # spans: every drop and line of the net in that channel, and of its twin for a differential pair
+    # spans: every drop and line of the net in that channel, and of its twin for a held input, so that
+    # every line crossing a held input crosses its twin alike; an output's track spans its own drops
     foreach rec [concat $M2 $M4] {
         lassign $rec x yf n ch
         if {![info exists TY($ch,$n)]} { error "net $n has no track in channel $ch" }
-        foreach m [list $n [swap $n]] {
+        set twins [expr {[string match {g[123]?} $n] ? [list $n [swap $n]] : [list $n]}]
+        foreach m $twins {
             if {![info exists TY($ch,$m)] || ($m ne $n && $TY($ch,$m) == $TY($ch,$n))} { continue }
             if {![info exists X1($ch,$m)]} { set X1($ch,$m) $x; set X2($ch,$m) $x }
             set X1($ch,$m) [expr {min($X1($ch,$m), $x)}]; set X2($ch,$m) [expr {max($X2($ch,$m), $x)}]
@@ -375,27 +405,44 @@ foreach k {1 2 3} {
     lassign [stage $k 0.0 0.0 40.0] sl sr
     set LW($k) [expr {-$sl}]
 }
+set HS 0.0
 foreach name [array names BOX] {
     lassign $BOX($name) x1 y1 x2 y2
     if {$y2 < 20.0} { set HN [expr {max($HN, -$y1)}] } else { set HP [expr {max($HP, $y2 - 40.0)}] }
+    if {[regexp {_(MIN|DUMMY|SWN)} $name]} { set HS [expr {max($HS, -$y1)}] }
 }
 set M2 {}
+set M4 {}
 array unset BOX
 load autsac_chain
 cellname delete autsac_scratch
 set X0 [expr {$XS + max($LW(1), max($LW(2), $LW(3)))}]
 
-# Channel rows, from the bottom. "-" is a free pitch beside the inputs and outputs. Each bias line
-# lies outside its rail, on the side of the devices that it feeds, so that a rail shields it from the
-# switch lines and the tails. Beside azb, pbias took 3.5 fF from each line, and every release kicked
-# the bias of all three stages while they carried the test step (design failures).
-set ROWS(1) {nbias vss t1 - g1p - g1n - vref - o1p - o1n - bpp bpn tstep tstepn az1 azb1 vdd pbias}
-set ROWS(2) {nbias vss t2 - g2p - g2n - - o2p - o2n - az2 azb2 vdd pbias}
-set ROWS(3) {nbias vss t3 - g3p - g3n - - outp - outn - az3 azb3 vdd pbias}
+# Channel rows, from the bottom. "-" is a free pitch. The inputs have a channel of their own below the
+# NMOS row, which the pair's gates and the switches reach from their far ends, so that no output drop
+# crosses an input track; the coupling from an input to the output of its own stage is multiplied by
+# the stage's gain. The outputs lie next to the PMOS row, where most of their devices are.
+foreach k {1 2 3} {
+    lassign [stage_nets $k] ip in op on t az azb
+    set ROWS($k) [list vss nbias $t $az - $op - $on]
+    set ROWS(${k}u) [list $azb pbias vdd]
+    set ROWS(${k}g) [list $ip - - $in]
+}
+# The input channel lies under the pair, the switches and the dummies, between the tails, which reach
+# further down, and the coupling capacitors that feed the stage lie under the input channel.
+set HG [expr {$HS + 0.7 + 3 * $TP}]
+set HSTAGE [expr {max($HN, $HG + 1.8 + $CC_S + 0.8)}]
+# The bottom plates of the input capacitors have a channel of their own below them, away from the
+# stages.
+set ROWS(0) {vss - vref - bpp - bpn - tstep - tstepn}
 
-# input capacitors below stage 1, twins side by side, a dummy at each end, 1.2 um apart
+# input capacitors below stage 1, twins side by side, a dummy at each end, 1.2 um apart; top plates
+# up to stage 1, bottom plates down to channel 0
 set YB(1) 0.0
 set YC [expr {$YB(1) - 1.5}]
+set hc0 [channel_rows 0 0.0 $ROWS(0)]
+set y0 [expr {$YC - 14.2 - 1.5 - $hc0}]
+channel_rows 0 $y0 $ROWS(0)
 set x $XS
 foreach {name s top bottom} {
     CDUML 11 vss vss
@@ -405,60 +452,73 @@ foreach {name s top bottom} {
     CTP 1.3 g1p tstep  CTN 1.3 g1n tstepn
     CDUMR 11 vss vss
 } {
-    set x [expr {[cap $name $s $x [expr {$YC - $s / 2.0 - 0.2}] $top $bottom 1] + 1.2}]
+    set ch [expr {$top eq "vss" ? 0 : "1g"}]
+    set x [expr {[cap $name $s $x [expr {$YC - $s / 2.0 - 0.2}] $top $bottom $ch 0 0] + 1.2}]
 }
 set XR $x
 
 # the stages, stacked: the NMOS row hangs from its vss rail, the channel follows, and the PMOS row
 # stands on its vdd rail
+set WCC [expr {$CC_S + 1.66}]
 foreach k {1 2 3} {
-    set YN($k) [expr {$YB($k) + $HN}]
+    set YN($k) [expr {$YB($k) + $HSTAGE}]
+    channel_rows ${k}g [expr {$YN($k) - $HG}] $ROWS(${k}g)
     set y0 [expr {$YN($k) + 0.8}]
     set hc [channel_rows $k $y0 $ROWS($k)]
     set YP($k) [expr {$y0 + $hc}]
     lassign [stage $k $X0 $YN($k) $YP($k)] sl sr
     set XR [expr {max($XR, $sr + 1.0)}]
+    set SR($k) $sr
     # rails as wide as the ring bands that they join, clear of the gate vias beside them
     R metal1 $XS [expr {$YN($k) - 0.115}] [expr {$sr + 0.5}] [expr {$YN($k) + 0.115}]
     R metal1 $XS [expr {$YP($k) - 0.115}] [expr {$sr + 0.5}] [expr {$YP($k) + 0.115}]
-    set YB([expr {$k + 1}]) [expr {$YP($k) + $HP + 2.5}]
+    set hu [channel_rows ${k}u [expr {$YP($k) + $HP + 0.8}] $ROWS(${k}u)]
+    set YB([expr {$k + 1}]) [expr {$YP($k) + $HP + 0.8 + $hu + 0.8}]
 }
 
-# coupling capacitors over the NMOS row of the stage that they feed, centred on its axis; the top
+# coupling capacitors under the input channel of the stage that they feed, centred on its axis; the top
 # plate rises to that stage's inputs, the bottom plate falls to the outputs of the stage before
 foreach k {2 3} {
     set j [expr {$k - 1}]
     set op [lindex [stage_nets $j] 2]
     set on [lindex [stage_nets $j] 3]
-    set yc [expr {$YB($k) + $HN / 2.0}]
-    set x [expr {$X0 - 7.26}]
-    set x [expr {[cap CC${j}P 4.8 $x $yc g${k}p $op $k 0 $j] + 1.2}]
-    cap CC${j}N 4.8 $x $yc g${k}n $on $k 0 $j
+    set yc [expr {$YN($k) - $HG - 1.8 - $CC_S / 2.0}]
+    set x [expr {$X0 - $WCC - 0.8}]
+    set x [expr {[cap CC${j}P $CC_S $x $yc g${k}p $op ${k}g 0 $j] + 1.6}]
+    cap CC${j}N $CC_S $x $yc g${k}n $on ${k}g 0 $j
 }
 
 # ports and nets of every channel reach the left edge, where the spines join the channels
 foreach {n xs} $SPINES {
-    foreach k {1 2 3} { set TOLEFT($k,$n) [expr {$XL + $xs}] }
+    foreach k {1 2 3} {
+        set c [expr {$n in {vdd pbias} ? "${k}u" : $k}]
+        set TOLEFT($c,$n) [expr {$XL + $xs}]
+    }
 }
-foreach n {bpp bpn vref tstep tstepn azb1} { set TOLEFT(1,$n) [expr {$XL + 0.5}] }
-set TOLEFT(2,azb2) [expr {$XL + 0.5}]
-set TOLEFT(3,azb3) [expr {$XL + 0.5}]
+set TOLEFT(0,vss) [expr {$XL + 0.5}]
+foreach n {bpp bpn vref tstep tstepn} { set TOLEFT(0,$n) [expr {$XL + 0.5}] }
+set TOLEFT(1u,azb1) [expr {$XL + 0.5}]
+set TOLEFT(2u,azb2) [expr {$XL + 0.5}]
+set TOLEFT(3u,azb3) [expr {$XL + 0.5}]
 
 draw_channels
 
 foreach {n xs} $SPINES {
     set x [expr {$XL + $xs}]
-    set ya $TY(1,$n); set yb $TY(3,$n)
+    set ys {}
+    foreach c {0 1 1u 2 2u 3 3u} {
+        if {[info exists TY($c,$n)]} { lappend ys $TY($c,$n) }
+    }
+    set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
     R metal2 [expr {$x - 0.16}] [expr {$ya - 0.2}] [expr {$x + 0.16}] [expr {$yb + 0.2}]
-    foreach k {1 2 3} {
-        set y $TY($k,$n)
+    foreach y $ys {
         R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     }
 }
 
 # ports, in the order of the schematic, on metal3 at the ends of their tracks
 set i 0
-foreach {n k} {bpp 1 bpn 1 vref 1 tstep 1 tstepn 1 azb1 1 azb2 2 azb3 3 outp 3 outn 3 nbias 1 pbias 1 vdd 1 vss 1} {
+foreach {n k} {bpp 0 bpn 0 vref 0 tstep 0 tstepn 0 azb1 1u azb2 2u azb3 3u outp 3 outn 3 nbias 1 pbias 1u vdd 1u vss 1} {
     set y $TY($k,$n)
     if {[info exists TOLEFT($k,$n)]} { set xa [expr {$TX1($k,$n) - 0.4}] } else { set xa [expr {$TX2($k,$n) - 0.1}] }
     box values [U $xa] [U [expr {$y - 0.2}]] [U [expr {$xa + 0.5}]] [U [expr {$y + 0.2}]]
@@ -473,4 +533,5 @@ drc on
 drc check
 drc catchup
 puts "autsac_chain: Magic DRC errors [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "autsac_chain: $why, [llength $boxes] times" }
 quit -noprompt

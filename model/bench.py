@@ -21,7 +21,7 @@ DEFAULT_CODE = 4
 COMPARED_CODES = (0, 2, DEFAULT_CODE)
 FRAME_COLUMNS = ["time", "azb1", "azb2", "azb3", "tstep", "bpp", "ramp", "g1", "o1", "g2", "o2", "g3", "o3"]
 BASE_FRAME, TEST_STEP_FRAME, PIXEL_STEP_FRAME, SWEEP_FRAME, RAMP_FRAME = 7, 8, 9, 10, 11
-SWEEP_START = 300e-9
+SWEEP_START = 600e-9
 STEP_LEAD = 0.5e-9
 PIXEL_LEAD = 1e-9
 RELEASE_SPAN = 60e-9
@@ -234,7 +234,7 @@ def sampler_lag(frame):
     """Lag of bpp behind the ramp against the level, scaled to the conversion's slope."""
     ramp = frame["ramp"]
     falling = np.concatenate([[False], np.diff(ramp) < 0])
-    falling &= frame["time"] > 450e-9
+    falling &= frame["time"] > 750e-9
     levels = ramp[falling]
     lags = (frame["bpp"][falling] - ramp[falling]) / RAMP_SLOPE_RATIO
     if len(levels) < 100:

@@ -10,7 +10,7 @@
 
 module autsac_ctrl #(
     parameter int AZ_CYCLES      = 32,
-    parameter int RELEASE_CYCLES = 20,
+    parameter int RELEASE_CYCLES = 28,
     parameter int PRESET_CYCLES  = 4
 ) (
     input  logic       clk,

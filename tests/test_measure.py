@@ -382,7 +382,7 @@ def test_slips_that_go_wrong_fail():
 
 # Whole convert post-processing
 
-def test_convert_known_codes(tmp_path, capsys):
+def write_conversions(tmp_path, release_clocks=20):
     ideals = [100.3, 500.6, 900.4]
     first, period = 30e-9, 1900e-9
     parts = []
@@ -399,25 +399,46 @@ def test_convert_known_codes(tmp_path, capsys):
     parts.append((time, columns))
     time = np.concatenate([part[0] for part in parts])
     columns = {name: np.concatenate([part[1][name] for part in parts]) for name in NAMES}
-    columns["az"] = np.where(((time > first + 20e-9) & (time < first + 660e-9))
+    columns["az"] = np.where(((time > first) & (time < first + 640e-9))
                              | ((time > start + 1e-9) & (time < start + 640e-9)), 1.8, 0.0)
     release = start + 640e-9
     settling = np.exp(-np.clip(time - release - 100e-9, 0, None) / 10e-9)
     columns["bpp"] = np.where(time < release + 100e-9, 0.7, 1.2 + 0.1 * settling)
-    # 30 uA from az rising to en rising (1090 ns), 20 uA while counting
+    # 30 uA from az rising to en rising (1110 ns), 20 uA while counting
     columns["idd"] = np.where(time < first + 1110e-9, 30e-6, 20e-6)
     waveforms.write(tmp_path / "conversions.txt", time, columns, NAMES + ["az", "bpp", "idd"])
-    lines = ["setup vdd 1.8 vref 1.2 period 1.9e-6 first 3e-8"] + [f"conversion ideal {ideal}" for ideal in ideals + [1040.4]]
+    setup = "setup vdd 1.8 vref 1.2 period 1.9e-6 first 3e-8"
+    if release_clocks is not None:
+        setup += f" release {release_clocks}"
+    lines = [setup] + [f"conversion ideal {ideal}" for ideal in ideals + [1040.4]]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_convert_known_codes(tmp_path, capsys):
+    write_conversions(tmp_path)
     convert.main(str(tmp_path))
     out = capsys.readouterr().out
     assert "code = 100\nhalf = 1\ncode_err_lsb = -0.30\nvalue11 = 201\nvalue11_err_counts = 0.40" in out
     assert "code = 501\nhalf = 0\ncode_err_lsb = 0.40\nvalue11 = 1002\nvalue11_err_counts = 0.80" in out
     assert "code = 900\nhalf = 1\ncode_err_lsb = -0.40\nvalue11 = 1801\nvalue11_err_counts = 0.20" in out
     assert out.count("code_err_lsb") == 3
-    assert "idd_ua = 22.51" in out
+    assert "idd_ua = 20.51" in out
     assert "window_start = 992\nsat_code = 1023\nsat_half = 1" in out
     assert "release_used_ns = 169.1" in out
+    assert "release_margin = 2.36" in out
+
+
+@pytest.mark.parametrize("release_clocks", [19, 21, 24])
+def test_convert_release_phase_against_the_waveform_fails(tmp_path, release_clocks):
+    write_conversions(tmp_path, release_clocks)
+    with pytest.raises(measure.MeasureError, match="strobe 0 came 1110 ns after az rose"):
+        convert.main(str(tmp_path))
+
+
+def test_convert_without_release_phase_fails(tmp_path):
+    write_conversions(tmp_path, None)
+    with pytest.raises(measure.MeasureError, match="no release phase"):
+        convert.main(str(tmp_path))
 
 
 # Window against full ramp

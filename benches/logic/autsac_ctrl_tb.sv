@@ -7,6 +7,7 @@ module autsac_ctrl_tb;
     localparam real PERIOD      = 20.0;
     localparam int  NEVER       = 100000;
     localparam int  HALF_COUNTS = 2048;
+    localparam int  RELEASE_AND_PRESET = 32;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -119,13 +120,14 @@ module autsac_ctrl_tb;
         end
         if (cycles != 32) flag($sformatf("auto-zero lasted %0d clocks, expected 32", cycles));
 
-        // Release and preset: 24 clocks from az falling to strobe 0
+        // Release and preset from az falling to strobe 0
         cycles = 0;
-        while (!en && cycles <= 40) begin
+        while (!en && cycles <= 60) begin
             cycles++;
             @(posedge clk) #1;
         end
-        if (cycles != 24) flag($sformatf("strobe 0 came %0d clocks after auto-zero, expected 24", cycles));
+        if (cycles != RELEASE_AND_PRESET)
+            flag($sformatf("strobe 0 came %0d clocks after auto-zero, expected %0d", cycles, RELEASE_AND_PRESET));
 
         wait (valid === 1'b1 || !rst_n);
         if (code !== 10'(expected_code) || half !== expected_half)
