@@ -202,3 +202,49 @@ row of the sign-off:
 The test step was not run at the seven crossings above, only in these rows. The slow, cold crossing
 with low passives gives the least headroom and the slowest latch, the same figures as ss_cold, because
 the passives move neither.
+
+Re-sized stage
+--------------
+
+After the stage was re-sized (tails of 7.5 uA, 150 fF coupling capacitors, release phase of 28 clocks),
+``make crossings`` was started on the files of commit 18d43ce and stopped part-way to free the machine
+before its CI run. The stability bench ran at all seven crossings and the stagger bench at two; the
+chain, stage bias, sampler and latch benches and the stagger bench at the other five crossings were not
+re-run for this change, so the table above still shows the earlier stage for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12 12
+
+   * - Figure
+     - ss 1.98 cold
+     - ss 1.98 hot
+     - ff 1.62 cold
+     - ff 1.62 hot
+     - sf cold
+     - ss lowrc cold
+     - ff highrc hot
+   * - Loop phase margin, worst of three stages (stability)
+     - 97.7 deg
+     - 97.2 deg
+     - 97.5 deg
+     - 97.1 deg
+     - 99.1 deg
+     - 98.1 deg
+     - 97.3 deg
+   * - Default delay over release tau (stagger ratio4)
+     - 7.60
+     - 6.81
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - Release tau of stage 1 (stagger)
+     - 13.5 ns
+     - 17.7 ns
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run

@@ -437,3 +437,13 @@ The delay bench bisects both slips of a clock, each over the whole clock with si
 signoff/autsac.toml delay --corner ss_hot,fs_hot --samples 0``, the second on a copy of the files of
 b1b340b with the step changed). At tt one run took 393 s, against 298 to 325 s for the bench that
 bisected one slip, both with other simulations sharing the machine.
+
+Release phase of 28 clocks
+--------------------------
+
+The release phase grew from 20 to 28 clocks, and every bench that sequences a conversion grew with it:
+160 ns more before strobe 0 in the reading, delay, convert and full-ramp benches, 160 ns more in each of
+the stagger bench's twelve frames and the short bench's three, and the model's block frames lengthened
+to hold code 7's TZ3 at ss_hot (400 to 650 ns for the code frames, 1800 and 2800 ns for the sweeps). The
+CPU time of each bench was not measured again for this change; the runs before its CI run shared the
+machine with other simulations.

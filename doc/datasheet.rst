@@ -77,7 +77,7 @@ A start request, sampled on a rising clock edge, runs four phases of fixed lengt
      - every stage settles with its inputs shorted to its outputs; the sampling capacitor's bottom plate
        tracks vpix
    * - release
-     - 20 (400 ns)
+     - 28 (560 ns)
      - none
      - the three stages are released in turn (TZ1, TZ2, TZ3); then the bottom plate leaves vpix and
        takes the ramp
@@ -99,7 +99,7 @@ strobe and on the next rising edge for the falling strobe, and acts on both a cl
 first strobe that returned 1 as code[9:0] = k with half = 0 for the rising strobe and half = 1 for the
 falling one; with no crossing it saturates at code 1023 with half = 1. The 11-bit value 2 code + half
 keeps every decision, and code[9:0] alone is the specification's 10-bit code. A whole conversion over
-the full ramp takes 1080 clocks, 21.6 us.
+the full ramp takes 1088 clocks, 21.76 us.
 
 The pixel and the ramp reach the stage-1 input through one capacitor, Cpix: its bottom plate tracks
 vpix in auto-zero and carries the ramp after the release, while Cramp, of the same size, keeps its
@@ -375,6 +375,84 @@ rows, printed and missed.
      - 18.2 to 22.5 mV
      - ff_cold, ss_hot
      - extracted autsac_chain
+
+Figures of the re-sized stage
+-----------------------------
+
+The stage now draws 7.5 uA a tail with 150 fF coupling capacitors, the chain is drawn as clusters and
+the release phase is 28 clocks. The rows below were run with ``signoff sim`` on the files of commit
+18d43ce at the corners named, before its CI run; the table above gives the last whole run, on the
+earlier stage. The drawn rows are the channel's benches on the extracted chain (``make drawn``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 16 22
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - Source
+   * - Decision delay, on the extracted chain (delay)
+     - at most 40 ns
+     - 20.72 to 27.58 ns
+     - every corner
+     - extracted autsac_chain in autsac_channel
+   * - TZ1 shift over TZ3 shift, on the extracted chain (tz_ratio)
+     - at most 10 %
+     - 0.44 %
+     - ss_cold (every corner)
+     - extracted autsac_chain in autsac_channel
+   * - TZ3 shift, on the extracted chain (tz3_shift)
+     - 15 to 25 mV
+     - 18.5 to 22.8 mV
+     - ff_hot, ss_cold (every corner)
+     - extracted autsac_chain in autsac_channel
+   * - Stage gains on the chain alone (chain.toml)
+     - at least 5
+     - 5.26, 5.23, 5.96
+     - ss_hot (every corner)
+     - extracted autsac_chain
+   * - Conversion tau, chain bench on the extraction
+     - at most 5.5 ns (budget)
+     - 5.36 ns
+     - ss_hot (tt, ss_hot, ff_hot)
+     - extracted autsac_chain
+   * - Supply current (supply)
+     - at most 60 uA
+     - 55.13 uA
+     - tt
+     - schematic, autsac_channel
+   * - Code error at three inputs (code)
+     - within ±6 LSB
+     - 0.7 LSB
+     - tt, ss_hot
+     - schematic, autsac_channel with the logic
+   * - Release margin (release_margin)
+     - at least 1.2
+     - 1.39
+     - ss_hot (tt, ss_hot)
+     - schematic, autsac_channel with the logic
+   * - Held input below vdd, full ramp (held_margin)
+     - at least 100 mV
+     - 105.3 mV
+     - tt (tt, ss_hot, ff_hot, fs_hot)
+     - schematic, autsac_channel with the logic
+   * - Stage gains (stage_gain1 to 3)
+     - at least 5
+     - 5.70, 5.70, 6.39
+     - ff_hot (ff_hot, fs_hot)
+     - schematic, autsac_chain
+   * - Tail headroom, 10 mismatch samples
+     - at least 100 mV
+     - 105.4 mV
+     - ss_cold sample 6
+     - schematic, autsac_stage
+   * - Model minus transistors (model)
+     - within ±0.5 mV
+     - 0.099 mV
+     - ss_cold
+     - error model against the schematic
 
 Figures of the error model
 --------------------------

@@ -380,9 +380,10 @@ against the kit's rules and against the schematic, and reads the stage gains on 
 
 The layout picture is ``doc/layout.png`` (``make layout-plot``).
 
-Its extraction slows every stage about twofold, and is not yet what the channel's rows simulate; the
-design failures (The drawn chain's wiring slows the stages) give the figures and ``signoff/pending``
-the open rows.
+That first drawn chain's extraction slowed every stage about twofold. The chain has since been redrawn
+as clusters, the clamps in the loads' well with their bodies on vdd and each stage's inputs in a channel
+of their own (Stage on its drawn wiring, below); its extraction is still not what the channel's rows
+simulate, and ``signoff/pending`` gives the open rows.
 
 Strobe at both clock edges
 --------------------------
@@ -453,3 +454,53 @@ run of b1b340b unless the row names another run.
        8 ns, min 1 ns).
      - flow: setup slack 1.488 ns and hold slack 0.093 ns, no violation. The worst setup path is DOUT into the falling-edge flop (1.488 ns); the report shows DOUT into the rising-edge flop, the falling strobe's path, at 1.543 ns for setup and 0.694 ns for hold.
      - Fixed.
+
+Stage on its drawn wiring
+-------------------------
+
+R22, R23 and R28 of the same review are about the stage's sizes and its drawn wiring. The stage now
+draws 7.5 uA a tail with 150 fF coupling capacitors and shorter diodes, and the chain is drawn as
+clusters with an input channel under each NMOS row (design failures, The drawn stage as clusters, and
+The stage re-sized for its drawn wiring). Figures are from ``signoff run signoff/chain.toml`` and from
+``make drawn`` at every corner (``signoff sim benches/drawn.toml``), both on the files of commit
+18d43ce, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+     - Status
+   * - R22
+     - The delay budget left 3 ns for all the wiring: the drawn chain carried 13 fF on each later stage
+       input and 23 to 33 fF on each output, and the decision delay read 45.4 to 54.8 ns extracted.
+     - high
+     - Tails of 7.5 uA (half again), diodes 0.84/0.84 um, Cc of 8.4 x 8.4 um (about 150 fF); the chain
+       redrawn as clusters; the release phase of 28 clocks and the stagger's delays doubled with the
+       release tau; wiring figures printed from the extraction as rows of chain.toml.
+     - chain.toml: gains 5.26, 5.23 and 5.96 at ss_hot at worst, extracted. Wiring rows missed: 14.4 fF
+       on a later input (7.3 fF of it between Cc's own plates) against 4, 24.1 fF on an output against
+       8, 2.38 fF between outputs against 1, 0.51 fF from an input to its opposite output against 0.3.
+       make drawn: decision delay 20.72 ns (ff_cold) to 27.58 ns (ss_hot) against 40, and against the 32.5 ns budget.
+     - Open: wiring rows (``signoff/pending``).
+   * - R23
+     - A twin tolerance of 0.2 fF on held inputs breaks the offset and supply rows; the earlier
+       extraction had 90 aF between g2p and g2n to stage 2's inner switch gate.
+     - high
+     - Held inputs in a channel of their own with one span for both twins, crossed by no output and by
+       no later switch line; the difference printed from the extraction.
+     - chain.toml twin_difference: 0 aF at the extraction's resolution against 10 aF, for every held
+       input against azb3, stage 3's inner switch gate, TSTEP and BPP.
+     - Met.
+   * - R28
+     - The 31 ns delay budget did not follow from the study figures.
+     - high
+     - Budget of 32.5 ns with tau_conv at most 5.5 ns extracted; the delay bench's figure shown at two
+       time steps.
+     - chain bench on the extraction: tau_conv 4.70 ns (tt), 5.14 ns (ff_hot), 5.36 ns (ss_hot). make
+       drawn: decision delay 20.72 ns (ff_cold) to 27.58 ns (ss_hot); at ss_hot 27.58 ns at the bench's 0.2 ns step and 27.57 ns at 0.1 ns (a copy of the delay bench with the step halved, on the same extraction).
+     - Met.

@@ -288,8 +288,9 @@ Testbench faults met while shortening the reading benches
 The drawn chain's wiring slows the stages
 -----------------------------------------
 
-This failure is not fixed yet, and the chain's extraction is kept out of ``signoff/autsac.toml`` until
-it is (``signoff/pending``, ``chain_layout``).
+The stage and layout that followed are in The drawn stage as clusters and The stage re-sized for its
+drawn wiring below; the chain's extraction is still kept out of ``signoff/autsac.toml``
+(``signoff/pending``, ``chain_layout``).
 
 The schematic carried 1 fF of estimated wiring on each later stage input (2 fF on the stage-1 inputs)
 and none on the stage outputs. The drawn chain has about 13 fF of wiring on each stage-2 and stage-3
@@ -715,3 +716,175 @@ two slips need not lie half a clock apart. The bench now bisects each slip over 
 phase of one clock, which decides two strobes later by construction. It read 19.78 ns onto the rising
 strobe and 20.79 ns onto the falling one at ff_cold (``signoff sim signoff/autsac.toml delay --corner
 ff_cold --samples 0``).
+
+The drawn stage as clusters
+---------------------------
+
+The layout script was redrawn step by step toward the wiring budget of the architecture (section The
+chain on its drawn wiring), each step drawn and extracted with Magic outside the sign-off and read net
+by net (the wiring bench's figures, or the same sums from a labelled extraction of the layout script).
+The stage sizes were those of commit 045221a until the last line, which has the re-sized stage and is
+the layout of commit 18d43ce. Each
+figure is the worst of its twins; g2 is the stage-2 input and o1 the stage-1 output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Layout
+     - Wiring on g2
+     - Wiring on o1
+     - o1p to o1n
+     - g2 to the opposite output
+   * - The chain of commit e5eed27: one routing channel a stage, every net across the stage
+     - 13.3 fF
+     - 33.0 fF
+     - 7.45 fF
+     - 2.23 fF
+   * - Clamps in the loads' well with their bodies on vdd, each output's devices on one side of the
+       axis, coupling capacitors in a band between the stages, the input capacitors' bottom plates in a
+       channel of their own
+     - 14.0 fF
+     - 23.0 fF
+     - 3.52 fF
+     - 2.17 fF
+   * - The PMOS switch's input taken to the input track in metal4: its metal2 drop had run 0.2 um
+       from the pair's outer drain drop over the whole channel
+     - 12.4 fF
+     - 22.2 fF
+     - 3.07 fF
+     - 1.01 fF
+   * - The inputs in a channel of their own under the NMOS row, reached from the far ends of the gates
+       and of the native switch, so that no output drop crosses an input track
+     - 10.1 fF
+     - 21.0 fF
+     - 3.07 fF
+     - 0.55 fF
+   * - azb, pbias and vdd in a channel above the PMOS row, reached from the far ends of the PMOS
+       devices, the outputs next to the PMOS row; the coupling capacitors under the input channel of the
+       stage that they feed
+     - 9.6 fF
+     - 18.7 fF
+     - 3.04 fF
+     - 0.50 fF
+   * - Each output track spanning its own drops only, the two inputs two pitches apart
+     - 9.6 fF
+     - 17.3 fF
+     - 2.17 fF
+     - 0.51 fF
+   * - The re-sized stage (tails of 7.5 uA, sources 4.6 um, diodes 0.84/0.84 um, clamps 0.42/0.8 um,
+       Cc 8.4 x 8.4 um), ``layout/autsac_chain.tcl`` now (``signoff run signoff/chain.toml``)
+     - 14.4 fF, of which 7.3 fF lies between Cc's own plates
+     - 24.1 fF, of which 7.3 fF lies between Cc's own plates
+     - 2.38 fF
+     - 0.51 fF
+
+A held input's coupling to every line that moves after the next stage is released equals its twin's
+to within the extraction's resolution (0.0 aF printed) in the last two layouts, against 95 aF to the
+stage's own switch gate before.
+
+Half of the remaining wiring on an output is the per-device part: each of its ten device terminals
+carries 0.2 to 0.3 fF of stripe, pad and via in the kit's generator cells (a single generated
+transistor read 0.19 to 0.24 fF a stripe to the substrate), and each of its drops and its track about
+0.2 fF a um. The capacitance between Cc's own plates outside the MIM area, 2.5 fF at 4.8 um and 7.3
+fF at 8.4 um, adds to Cc and loads the output as Cc does. So the rows of the wiring budget are missed
+by about a factor of two with the kit's devices drawn one to a guard ring, while the figures that the
+budget serves are met on this extraction: the chain bench at tt, ss_hot and ff_hot reads gains of 5.26
+to 5.45 and a conversion tau of 4.70 to 5.36 ns against 5.5 ns (``signoff sim`` of the chain bench on
+the extraction of 18d43ce's layout, outside CI), and ``signoff run signoff/chain.toml`` meets the gain
+rows at every corner (5.23 at worst, stage 2 at ss_hot) with its design rules, layout match and planted
+fault.
+
+The stage re-sized for its drawn wiring
+---------------------------------------
+
+The stage was re-sized on a copy of the chain with lumped wiring at the architecture's budget (on each
+later stage input 4 fF, 0.3 fF of it to the opposite output and 0.5 fF to its twin; on each output
+8 fF, 1 fF of it to the other output), run with ``signoff sim`` of the chain, stage bias, stagger and
+delay benches outside CI. Each line below keeps the tail at 7.5 uA (w = 60 um), the clamps at
+0.42/1.2 um on their outputs and Cc at 8.4 x 8.4 um; the gains are at ff_hot and 1.62 V, the
+conversion tau at ss_hot, the g1p margin at fs_hot with VPIX 0.1 V below range, and the headroom the
+worst of 10 samples at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 14 14
+
+   * - Sources, pair, diodes
+     - Gains 1 and 2
+     - Conversion tau
+     - Release tau
+     - g1p margin
+     - Headroom
+   * - 2.2 uA, 4.5 um, 0.9/0.9 um
+     - 5.15, 5.15
+     - 4.32 ns
+     - 19.2 ns
+     - 123.4 mV
+     - 105.2 mV
+   * - 2.3 uA, 4 um, 0.8/0.8 um
+     - 5.24, 5.24
+     - 4.22 ns
+     - 19.5 ns
+     - 107.0 mV
+     - 105.9 mV
+   * - 2.2 uA, 4 um, 0.9/0.85 um
+     - 5.06, 5.06
+     - 4.05 ns
+     - 18.9 ns
+     - 110.9 mV
+     - 106.9 mV
+   * - 2.3 uA, 4.5 um, 0.7/0.7 um
+     - 5.17, 5.17
+     - 4.27 ns
+     - 19.3 ns
+     - 96.5 mV, missed
+     - 112.3 mV
+   * - 2.2 uA, 5 um, 0.67/0.7 um
+     - 5.09, 5.09
+     - 4.34 ns
+     - 19.0 ns
+     - 111.1 mV
+     - 107.2 mV
+
+A wider pair bought no speed: its gate area deepens the coupling loss as fast as its gm grows. The
+design takes sources of 2.3 uA (4.6/4 um), the pair at 4 um and diodes of 0.84/0.84 um. On the plain
+schematic it reads gains of 5.49 at ff_hot and 1.62 V and a decision delay of 21.98 ns at ss_hot, and
+on the lumped copy 24.57 ns at ss_hot and 23.27 ns at ff_hot.
+
+The release tau doubled with Cc, so the stagger's delay cells discharge their ramps with half a copy
+of the diode current and carry larger units (4.5 um squares and a fixed 2.6 um square), which keeps the
+default code at 5.5 to 7.5 release tau over the corners and supplies; code 7 then takes about 390 ns from TZ1 to TZ3
+at ss_hot, more than the 20-clock release phase allows with a margin of 1.2, so the release phase is
+now 28 clocks. The stagger bench's frames, the reading benches' sequence, the convert and full-ramp
+schedules and the logic bench follow the logic's RELEASE_CYCLES, which a test holds them to, and the
+convert bench fails if the strobe 0 that it sees does not match the release phase that it was given.
+The model's block frames were lengthened to hold code 7's TZ3 at ss_hot, and its sweeps start after it.
+
+The clamps moved into the loads' well with their bodies on vdd, as the drawn chain needs (The drawn
+stage as clusters). Their threshold then rose with the body effect, and the held inputs rose with the
+outputs on a full ramp: the held margin read 86.5 mV at tt against 100 mV (full-ramp bench, ``signoff
+sim`` with the clamps at 1.2 um, outside CI), and 95.6 mV with the bodies on the outputs. Clamps of
+0.42/0.8 um read 105.3 mV at tt, 113.9 mV at ff_hot, 106.4 mV at ss_hot and 110.3 mV at fs_hot, with the
+stage gains at ff_hot unchanged to the second decimal (chain bench, 5.70 at ff_hot).
+
+The supply current is now 55.13 uA at tt (convert bench, ``signoff sim`` on the files of 18d43ce), above the architecture's 50 uA budget
+though within the 60 uA row. The three stages draw 22.5 uA and the replica 3.75 uA against 15 and 2.5
+before; the pbias branch came down from 8 to 4 uA and the latch's self-timed strobe and smaller
+preamplifier (A latch on its estimated wiring) saved what its wiring then took back.
+
+A latch on its estimated wiring
+-------------------------------
+
+With estimated wire loads on its inner nets (2 fF on short nets between neighbouring gates, 5 fF on
+the pulse, enable and strobe nets that run across the block), the latch missed its 5 ns decision row at
+ss_cold (5.73 ns) and the latch bench at ss_cold failed outright with the strobe pulse of a fixed delay
+line. Its tail device is now 0.5 um long, the series PMOS of the pulse gate, the tail gate and the
+hold stage are twice minimum, and the strobe pulse is ended by the decision itself: a phase follower
+takes the new clock level once the strong-arm has decided, so the pulse always outlasts the decision
+and the reset gets the rest of the half clock. The preamplifier runs at 3 uA; at 2 uA a held input
+of 1 mV was decided wrong at ss_hot, and without the kick cancellers a held input was decided wrong
+at tt. The sampler's switch gate nets carry 5 fF and its inner nets 2 fF, with no row moved. These runs
+are ``signoff sim`` of the latch, latch_alternate, sampler and convert benches at every corner, outside
+CI; the convert bench had been adding the 2 uA bias reference to a supply column that already drew it,
+so its supply figure read 2 uA high before this change.

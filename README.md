@@ -45,20 +45,21 @@ design review table gives the figures of each bench. The corners are the specifi
 fs_hot (fs, 1.98 V, 105 C), a corner of the project's own; "at 1.62 V" or "at 1.98 V" marks a row run at
 a crossing of supply against process.
 
-The specification asks for the offset, TZ and delay rows on the extracted chain. The chain is drawn
-and matches its schematic, but on its extraction the channel misses the decision delay (54.81 ns at
-ss_hot against 40), the default stagger (3.35 release tau at ff_hot against 5) and the gains of
-stages 1 and 2 (3.84 and 3.60 at ff_hot against 5), while its offset (-1.76 mV at ff_hot, 30
-samples), tz_ratio (at most 1.32 %), tz3_shift, code error (2.7 LSB) and release margin hold: a
-whole `signoff run` of `signoff/autsac.toml` with the chain's layout key on the files of e5eed27,
-not kept. There one mismatch sample of 50 reads an offset change over supply of 0.6 mV against 0.5.
-The error model, run on that extraction at every corner (`make drawn DRAWN=model` on the files of
-15de35f), meets its row at tt, ff_hot, ff_cold and fs_hot and misses it at code 000 at ss_cold
-(+2.31 mV) and ss_hot (+1.48 mV); the design failures (The error model on the drawn chain) give the
-attempts and what was found. So the channel's rows below
-still come from the schematic, whose gain chain carries no wiring; the design failures (The drawn
-chain's wiring slows the stages) give the figures and the attempts, and `signoff/pending` the open
-rows.
+The stage was then re-sized for its drawn wiring (tails of 7.5 uA, 150 fF coupling capacitors) and
+the chain redrawn as clusters, with a release phase of 28 clocks. Rows marked "18d43ce" were run with
+`signoff sim` on the files of that commit, at the corners named, before its CI run; rows still marked
+"CI, b1b340b" give the last whole run, on the earlier stage, and were not re-run on this one before it
+was committed. Beside those rows, `signoff sim` on 18d43ce read a residual offset of -0.46 mV and an
+offset change over supply of 0 mV at ss_cold in two mismatch samples (offset and psrr benches).
+
+The specification asks for the offset, TZ and delay rows on the extracted chain. The chain is drawn,
+matches its schematic and meets its gain rows on its extraction, and the channel run on that extraction
+at every corner (`make drawn`, `signoff sim benches/drawn.toml`, on the files of 18d43ce) reads a
+decision delay of 20.72 ns (ff_cold) to 27.58 ns (ss_hot) against 40, a tz_ratio of at most 0.44 % and a TZ3 shift of 18.5 to 22.8
+mV; the default stagger was not run on the extraction before the commit. Its wiring rows are still missed, about twice the
+architecture's per-net budget (`signoff/pending`), and `signoff/autsac.toml` still simulates the
+chain's schematic until the extraction joins it. The design failures (The drawn stage as clusters, The
+stage re-sized for its drawn wiring) give the attempts.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -67,32 +68,32 @@ rows.
 | Offset change over -40 to 105 C (tempdrift) | within ±1 mV | -0.1 mV | tt sample 6 | schematic, autsac_channel | CI, b1b340b |
 | TZ1 shift over TZ3 shift (tz_ratio) | at most 10 % | 0.56 % | ff_cold | schematic, autsac_channel | CI, b1b340b |
 | TZ3 shift (tz3_shift) | 15 to 25 mV | 18.0 to 22.7 mV | ff_hot, ss_cold | schematic, autsac_channel | CI, b1b340b |
-| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 25.49 ns | ss_hot | schematic, autsac_channel | CI, b1b340b |
-| Code error at three inputs (code) | within ±6 LSB | 0.7 LSB | every corner | schematic, autsac_channel with the logic | CI, b1b340b |
-| Code error at typical (code_tt) | within ±6 LSB | 0.7 LSB | tt | schematic, autsac_channel with the logic | CI, b1b340b |
-| Supply current (supply) | at most 60 uA | 48.17 uA | tt | schematic, autsac_channel | CI, b1b340b |
+| Decision delay at 1 mV per 20 ns (delay) | at most 40 ns | 20.72 ns | ss_hot (ss_hot only) | schematic, autsac_channel | 18d43ce |
+| Code error at three inputs (code) | within ±6 LSB | 0.7 LSB | tt, ss_hot | schematic, autsac_channel with the logic | 18d43ce |
+| Code error at typical (code_tt) | within ±6 LSB | 0.7 LSB | tt | schematic, autsac_channel with the logic | 18d43ce |
+| Supply current (supply) | at most 60 uA | 55.13 uA | tt | schematic, autsac_channel | 18d43ce |
 | Auto-zero loop phase margin (stability) | at least 60 deg | 95.7 deg | tt | schematic, autsac_stage | CI, b1b340b |
 | Control-logic bench failures (logic_bench) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, b1b340b |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | RTL, autsac_ctrl | CI, b1b340b |
 | Setup slack of the logic (flow_setup) | at least 0 ns | 1.488 ns | ss 1.60 V 100 C and ff 1.95 V -40 C, 5 % derate | routed autsac_ctrl, sky130hd | CI, b1b340b |
 | Hold slack of the logic (flow_hold) | at least 0 ns | 0.093 ns | the same | routed autsac_ctrl, sky130hd | CI, b1b340b |
 | Routing and antenna violations (flow_route) | 0 | 0 |  | routed autsac_ctrl, sky130hd | CI, b1b340b |
-| Model minus transistors, TZ1 shift at codes 000, 010, 100 (model) | within ±0.5 mV | -0.24 mV | ss_cold, code 000 | error model against the schematic, autsac_channel | CI, b1b340b |
-| Input noise, stretch (noise) | at most 400 uV | 814.6 uV, missed | ss_hot | schematic, autsac_stage, estimate from .noise plus kT/C | CI, b1b340b |
-| Decision delay, stretch (delay_fast) | at most 20 ns | 25.49 ns, missed | ss_hot | schematic, autsac_channel | CI, b1b340b |
-| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | 0 | tt, ff_hot | schematic, autsac_channel with the logic | CI, b1b340b |
-| Held input below vdd, full ramp (held_margin) | at least 100 mV | 148.3 mV | ff_hot | schematic, autsac_channel with the logic | CI, b1b340b |
-| Release margin (release_margin) | at least 1.2 | 1.75 | ss_hot | schematic, autsac_channel with the logic | CI, b1b340b |
+| Model minus transistors, TZ1 shift at codes 000, 010, 100 (model) | within ±0.5 mV | 0.099 mV | ss_cold, code 000 (ss_cold only) | error model against the schematic, autsac_channel | 18d43ce |
+| Input noise, stretch (noise) | at most 400 uV | 985.0 uV, missed | ss_hot (ss_hot only) | schematic, autsac_stage, estimate from .noise plus kT/C | 18d43ce |
+| Decision delay, stretch (delay_fast) | at most 20 ns | 20.72 ns, missed | ss_hot (ss_hot only) | schematic, autsac_channel | 18d43ce |
+| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | 0 | tt, ss_hot, ff_hot, fs_hot | schematic, autsac_channel with the logic | 18d43ce |
+| Held input below vdd, full ramp (held_margin) | at least 100 mV | 105.3 mV | tt (tt, ss_hot, ff_hot, fs_hot) | schematic, autsac_channel with the logic | 18d43ce |
+| Release margin (release_margin) | at least 1.2 | 1.39 | ss_hot (tt, ss_hot) | schematic, autsac_channel with the logic | 18d43ce |
 | Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.12 ns | ss_cold | schematic, autsac_latch | CI, b1b340b |
 | Wrong latch decisions, sign alternating each half clock (latch_alternate) | 0 | 0 | every corner | schematic, autsac_latch | CI, b1b340b |
 | Wrong latch decisions, sign held over 12 strobes (latch_held) | 0 | 0 | every corner | schematic, autsac_latch | CI, b1b340b |
-| Stage gains (stage_gain1 to 3) | at least 5 | 5.32, 5.32, 7.08 | ff_hot, ff_hot, ss_hot | schematic, autsac_chain | CI, b1b340b |
-| Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply) | at least 5 | 5.19, 5.18, 7.16 | ff_hot at 1.62 V | schematic, autsac_chain | CI, b1b340b |
-| vdd minus g1p peak (g1p_margin) | at least 100 mV | 112.7 mV | fs_hot | schematic, autsac_chain | CI, b1b340b |
-| vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply) | at least 100 mV | 149.7 mV | ff_hot at 1.62 V | schematic, autsac_chain | CI, b1b340b |
-| Tail headroom (tail_headroom) | at least 100 mV | 136.7 mV | ss_cold | schematic, autsac_stage | CI, b1b340b |
-| Tail headroom, 10 mismatch samples (tail_headroom_samples) | at least 100 mV | 122.5 mV | ss_cold sample 1 | schematic, autsac_stage | CI, b1b340b |
-| Diode-load current sigma over mean, 10 samples (diode_current_spread) | at most 0.1 | 0.055 | ss_cold | schematic, autsac_stage | CI, b1b340b |
+| Stage gains (stage_gain1 to 3) | at least 5 | 5.70, 5.70, 6.39 | ff_hot (ff_hot, fs_hot) | schematic, autsac_chain | 18d43ce |
+| Stage gains at 1.62 V (stage_gain1 to 3_ff_low_supply) | at least 5 | 5.56, 5.56, 6.23 | ff_hot at 1.62 V | schematic, autsac_chain | 18d43ce |
+| vdd minus g1p peak (g1p_margin) | at least 100 mV | 109.0 mV | fs_hot (ff_hot, fs_hot) | schematic, autsac_chain | 18d43ce |
+| vdd minus g1p peak at 1.62 V (g1p_margin_ff_low_supply) | at least 100 mV | 105.1 mV | fs_hot at 1.62 V | schematic, autsac_chain | 18d43ce |
+| Tail headroom (tail_headroom) | at least 100 mV | 118.1 mV | ss_cold | schematic, autsac_stage | 18d43ce |
+| Tail headroom, 10 mismatch samples (tail_headroom_samples) | at least 100 mV | 105.4 mV | ss_cold sample 6 | schematic, autsac_stage | 18d43ce |
+| Diode-load current sigma over mean, 10 samples (diode_current_spread) | at most 0.1 | 0.049 | ss_cold | schematic, autsac_stage | 18d43ce |
 | Auto-zero switch overdrive (az_switch_overdrive) | at least 150 mV | 402.2 mV | ff_cold | schematic, autsac_stage | CI, b1b340b |
 | The same at 1.62 V and at 1.98 V (az_switch_overdrive_ff_low_supply, _ss_high_supply) | at least 150 mV | 356.0 mV, 469.8 mV | ff_hot at 1.62 V, ss_hot at 1.98 V | schematic, autsac_stage | CI, b1b340b |
 | Default delay over release tau (stagger_default) | at least 5 | 5.49 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, b1b340b |
@@ -103,11 +104,18 @@ rows.
 | That interval over TZ1 to TZ2 (tstep_lag_share) | at most 0.2 | 0.018 | ss_cold | schematic, autsac_stagger with autsac_chain | CI, b1b340b |
 | Sampler settling (sampler_settle) | within ±0.1 mV | -2e-5 mV | tt | schematic, autsac_sampler | CI, b1b340b |
 | Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | schematic, autsac_stage switches | CI, b1b340b |
-| Code past the end of the ramp (saturation) | 1023 | 1023 | every corner | schematic, autsac_channel with the logic | CI, b1b340b |
-| Design rules of the drawn chain (chain.toml drc) | no error | none, Magic and KLayout |  | layout, autsac_chain | chain.toml, e5eed27 |
-| Layout against schematic (chain.toml lvs) | match | match |  | layout, autsac_chain | chain.toml, e5eed27 |
-| Stage gains on the chain alone (chain.toml stage_gain1 to 3) | at least 5 | 3.84 and 3.60, missed; 5.85 | ff_hot, ff_hot, ss_hot | extracted autsac_chain | chain.toml, e5eed27 |
-| Test-step shift on the chain alone (chain.toml tstep_shift) | 15 to 25 mV | 18.2 to 22.5 mV | ff_cold, ss_hot | extracted autsac_chain | chain.toml, e5eed27 |
+| Code past the end of the ramp (saturation) | 1023 | 1023 | tt, ss_hot | schematic, autsac_channel with the logic | 18d43ce |
+| Decision delay on the extracted chain (make drawn delay) | at most 40 ns | 20.72 to 27.58 ns | ff_cold, ss_hot (every corner) | extracted autsac_chain in autsac_channel | make drawn, 18d43ce |
+| tz_ratio and TZ3 shift on the extracted chain (make drawn tztest) | at most 10 %; 15 to 25 mV | 0.44 %; 18.5 to 22.8 mV | ss_cold; ff_hot, ss_cold (every corner) | extracted autsac_chain in autsac_channel | make drawn, 18d43ce |
+| Design rules of the drawn chain (chain.toml drc) | no error | none, Magic and KLayout |  | layout, autsac_chain | chain.toml, 18d43ce |
+| Layout against schematic (chain.toml lvs) | match | match |  | layout, autsac_chain | chain.toml, 18d43ce |
+| Stage gains on the chain alone (chain.toml stage_gain1 to 3) | at least 5 | 5.26, 5.23, 5.96 | ss_hot | extracted autsac_chain | chain.toml, 18d43ce |
+| Test-step shift on the chain alone (chain.toml tstep_shift) | 15 to 25 mV | 18.5 to 22.8 mV | ff_cold, ss_hot | extracted autsac_chain | chain.toml, 18d43ce |
+| Wiring on a later stage input (chain.toml input_wiring) | at most 4 fF | 14.40 fF, missed (7.3 fF of it between Cc's plates) | g2p, g3p | extracted autsac_chain | chain.toml, 18d43ce |
+| Wiring on a stage output (chain.toml output_wiring) | at most 8 fF | 24.11 fF, missed | o1n, o2n | extracted autsac_chain | chain.toml, 18d43ce |
+| Coupling between the outputs of a stage (chain.toml output_coupling) | at most 1 fF | 2.38 fF, missed | stage 1 | extracted autsac_chain | chain.toml, 18d43ce |
+| Input to the opposite output of its stage (chain.toml input_to_opposite_output) | at most 0.3 fF | 0.51 fF, missed | g1n to o1p | extracted autsac_chain | chain.toml, 18d43ce |
+| Twin difference of a held input to a moving line (chain.toml twin_difference) | at most 10 aF | 0 aF | every stage | extracted autsac_chain | chain.toml, 18d43ce |
 
 The error model (`model/`, described in the error model document) prints, beside its row, the TZ1
 shift at every delay code, the full-ramp INL and DNL, the leakage droop over a whole ramp and an
