@@ -437,7 +437,7 @@ earlier stage. The drawn rows are the channel's benches on the extracted chain (
      - at least 100 mV
      - 105.3 mV
      - tt (tt, ss_hot, ff_hot, fs_hot)
-     - schematic, autsac_channel with the logic
+     - schematic, autsac_channel with the logic of 045221a, whose release phase is 8 clocks shorter
    * - Stage gains (stage_gain1 to 3)
      - at least 5
      - 5.70, 5.70, 6.39

@@ -866,7 +866,10 @@ stage as clusters). Their threshold then rose with the body effect, and the held
 outputs on a full ramp: the held margin read 86.5 mV at tt against 100 mV (full-ramp bench, ``signoff
 sim`` with the clamps at 1.2 um, outside CI), and 95.6 mV with the bodies on the outputs. Clamps of
 0.42/0.8 um read 105.3 mV at tt, 113.9 mV at ff_hot, 106.4 mV at ss_hot and 110.3 mV at fs_hot, with the
-stage gains at ff_hot unchanged to the second decimal (chain bench, 5.70 at ff_hot).
+stage gains at ff_hot unchanged to the second decimal (chain bench, 5.70 at ff_hot). These full-ramp
+runs used a build of the control logic from before its release phase grew, 20 clocks against the
+bench's 28, so their strobes started 8 clocks before the ramp; the CI run of the landing gives the
+figure with the two matched.
 
 The supply current is now 55.13 uA at tt (convert bench, ``signoff sim`` on the files of 18d43ce), above the architecture's 50 uA budget
 though within the 60 uA row. The three stages draw 22.5 uA and the replica 3.75 uA against 15 and 2.5

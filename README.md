@@ -81,8 +81,8 @@ stage re-sized for its drawn wiring) give the attempts.
 | Model minus transistors, TZ1 shift at codes 000, 010, 100 (model) | within ±0.5 mV | 0.099 mV | ss_cold, code 000 (ss_cold only) | error model against the schematic, autsac_channel | 18d43ce |
 | Input noise, stretch (noise) | at most 400 uV | 985.0 uV, missed | ss_hot (ss_hot only) | schematic, autsac_stage, estimate from .noise plus kT/C | 18d43ce |
 | Decision delay, stretch (delay_fast) | at most 20 ns | 20.72 ns, missed | ss_hot (ss_hot only) | schematic, autsac_channel | 18d43ce |
-| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | 0 | tt, ss_hot, ff_hot, fs_hot | schematic, autsac_channel with the logic | 18d43ce |
-| Held input below vdd, full ramp (held_margin) | at least 100 mV | 105.3 mV | tt (tt, ss_hot, ff_hot, fs_hot) | schematic, autsac_channel with the logic | 18d43ce |
+| Full-ramp minus window code (fullramp_agreement) | within ±1 LSB | 0 | tt, ss_hot, ff_hot, fs_hot | schematic, autsac_channel with the logic of 045221a (release phase of 20 clocks against the bench's 28) | 18d43ce cells |
+| Held input below vdd, full ramp (held_margin) | at least 100 mV | 105.3 mV | tt (tt, ss_hot, ff_hot, fs_hot) | schematic, autsac_channel with the logic of 045221a (release phase of 20 clocks against the bench's 28) | 18d43ce cells |
 | Release margin (release_margin) | at least 1.2 | 1.39 | ss_hot (tt, ss_hot) | schematic, autsac_channel with the logic | 18d43ce |
 | Latch decision, 1 mV in (latch_decision) | at most 5 ns | 4.12 ns | ss_cold | schematic, autsac_latch | CI, b1b340b |
 | Wrong latch decisions, sign alternating each half clock (latch_alternate) | 0 | 0 | every corner | schematic, autsac_latch | CI, b1b340b |
