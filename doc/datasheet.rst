@@ -56,7 +56,9 @@ Pins
      - the latched decision, valid 5 ns after either clk edge and held until the next
 
 The control logic (``autsac_ctrl``, synthesisable SystemVerilog) has the ports clk, rst_n, start, dout,
-az, samp, en, ramp_run, code[9:0], half and valid.
+az, samp, en, ramp_run, code[9:0], half and valid. ramp_run moves with en, on falling clock edges: it
+rises half a clock before strobe 0 and falls half a clock after rising edge k + 2, where k is the code,
+once the logic has read the crossing, or half a clock after strobe 1023 when there is none.
 
 Conversion and timing
 ---------------------
@@ -115,6 +117,10 @@ high, and code[9:0], which drops the half bit, about half a count high: at every
 100.3, 500.6 and 900.4 read 101, 501 and 901, errors of +0.7, +0.4 and +0.6 counts, and the 11-bit
 values 202, 1003 and 1802 or 1803, errors of 1.2 to 2.2 half counts (CI run of b1b340b). With the
 latch strobed on rising edges alone the same inputs read 101, 502 and 902 at tt (CI run of 0c73c22).
+These codes and half counts are for a ramp that starts to fall at strobe 0, half a clock after ramp_run
+rises, as the project's convert and reading benches drive it. A ramp generator started by ramp_run has
+already fallen half a count at strobe 0, so every 11-bit value reads one half count lower and code[9:0]
+the same or one lower.
 
 Test mode
 ---------
@@ -381,8 +387,10 @@ Figures of the re-sized stage
 
 The stage now draws 7.5 uA a tail with 150 fF coupling capacitors, the chain is drawn as clusters and
 the release phase is 28 clocks. The rows below were run with ``signoff sim`` on the files of commit
-18d43ce at the corners named, before its CI run; the table above gives the last whole run, on the
-earlier stage. The drawn rows are the channel's benches on the extracted chain (``make drawn``).
+18d43ce at the corners named, before its CI run, except the two test-step rows, which are from ``make
+drawn DRAWN=tztest`` at every corner on the files of commit f01000f (the same circuits and layout); the
+table above gives the last whole run, on the earlier stage. The drawn rows are the channel's benches on
+the extracted chain (``make drawn``).
 
 .. list-table::
    :header-rows: 1
@@ -400,8 +408,8 @@ earlier stage. The drawn rows are the channel's benches on the extracted chain (
      - extracted autsac_chain in autsac_channel
    * - TZ1 shift over TZ3 shift, on the extracted chain (tz_ratio)
      - at most 10 %
-     - 0.44 %
-     - ss_cold (every corner)
+     - 1.08 % (TZ1 shift 0.2 mV)
+     - ff_cold (every corner; 0.54 % at ff_cold with 1.62 V)
      - extracted autsac_chain in autsac_channel
    * - TZ3 shift, on the extracted chain (tz3_shift)
      - 15 to 25 mV

@@ -10,8 +10,9 @@ rows are the TZ1 shift at most 10 % of the TZ3 shift, and the TZ3 shift in 15 to
 The figures below come from the sign-off's corner runs on the schematic (``tztest`` and ``stagger``
 benches, CI run of 752c581; ``model`` bench, CI run of 0c73c22) and from one mismatch run of the test
 readings, ten fixed-seed samples at ss_hot (``signoff sim signoff/autsac.toml tztest --corner ss_hot
---samples 10`` on the files of commit 9c7ef4a, outside CI). The code-000 reading was not run with
-mismatch.
+--samples 10`` on the files of commit 9c7ef4a, outside CI). The S1 over S3 row also gives the
+channel on the extracted chain of the re-sized stage at every corner (``make drawn DRAWN=tztest`` on
+the files of commit f01000f, outside CI). The code-000 reading was not run with mismatch.
 
 Pins and modes
 --------------
@@ -88,8 +89,9 @@ Limits
    * - \|S1\| over S3 at DCODE 100
      - at most 10 %
      - \|S1\| at most 0.1 x S3 - 0.9 mV
-     - 0 % at every corner: S1 is below the 0.1 mV step of the fine reading. Ten samples at ss_hot:
-       S1 of 0 to 0.1 mV, 0 to 0.44 %
+     - On the extracted chain, at most 1.08 % (S1 of 0.2 mV at ff_cold, 0.54 % at ff_cold with 1.62 V);
+       \|S1\| of 0 to 0.1 mV at the other corners. Ten samples at ss_hot on the schematic: S1 of 0 to
+       0.1 mV, 0 to 0.44 %
    * - S1(000)
      - none
      - at least 0.1 x S3 - 0.9 mV
@@ -110,8 +112,8 @@ swing or chain gain.
 Test time at 50 MHz
 -------------------
 
-A conversion is 32 auto-zero, 20 release and 4 preset clocks, then the count phase. A coarse
-conversion in a 128-count window is 184 clocks (3.68 us); a fine one over 4 mV at 0.1 mV a clock
-with its margins is 98 clocks (1.96 us). A reading is one coarse and 16 fine conversions, 35.0 us,
-and the procedure's four readings take 140 us, for every channel of the array at once, before the
+A conversion is 32 auto-zero, 28 release and 4 preset clocks, then the count phase. A coarse
+conversion in a 128-count window is 192 clocks (3.84 us); a fine one over 4 mV at 0.1 mV a clock
+with its margins is 106 clocks (2.12 us). A reading is one coarse and 16 fine conversions, 37.8 us,
+and the procedure's four readings take 151 us, for every channel of the array at once, before the
 tester's own set-up time.

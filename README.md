@@ -16,7 +16,7 @@ production tester show on every die that this cancellation works.
                                                                             │
  AZ ─▶ TZ1 ─▶ [delay+Schmitt] ─▶ TZ2 ─▶ [delay+Schmitt] ─▶ TZ3    IBIAS ─▶ [bias] ─▶ tails, delays
 
- autsac_ctrl (SystemVerilog): auto-zero 32, release 20, preset 4, count up to 1024 clocks, latch strobed
+ autsac_ctrl (SystemVerilog): auto-zero 32, release 28, preset 4, count up to 1024 clocks, latch strobed
  on both clock edges; 10-bit code and the half bit
 ```
 
@@ -54,9 +54,11 @@ offset change over supply of 0 mV at ss_cold in two mismatch samples (offset and
 
 The specification asks for the offset, TZ and delay rows on the extracted chain. The chain is drawn,
 matches its schematic and meets its gain rows on its extraction, and the channel run on that extraction
-at every corner (`make drawn`, `signoff sim benches/drawn.toml`, on the files of 18d43ce) reads a
-decision delay of 20.72 ns (ff_cold) to 27.58 ns (ss_hot) against 40, a tz_ratio of at most 0.44 % and a TZ3 shift of 18.5 to 22.8
-mV; the default stagger was not run on the extraction before the commit. Its wiring rows are still missed, about twice the
+at every corner (`make drawn`, `signoff sim benches/drawn.toml`) reads a decision delay of 20.72 ns
+(ff_cold) to 27.58 ns (ss_hot) against 40 (files of 18d43ce), and a tz_ratio of at most 1.08 % (a TZ1
+shift of 0.2 mV at ff_cold) and a TZ3 shift of 18.5 to 22.8 mV (`make drawn DRAWN=tztest` on the files
+of f01000f, whose circuits and layout are those of 18d43ce); the default stagger was not run on the
+extraction before the commit. Its wiring rows are still missed, about twice the
 architecture's per-net budget (`signoff/pending`), and `signoff/autsac.toml` still simulates the
 chain's schematic until the extraction joins it. The design failures (The drawn stage as clusters, The
 stage re-sized for its drawn wiring) give the attempts.
@@ -106,7 +108,7 @@ stage re-sized for its drawn wiring) give the attempts.
 | Leakage into a held input (held_leak) | within ±5 pA | -1.65 pA | fs_hot | schematic, autsac_stage switches | CI, b1b340b |
 | Code past the end of the ramp (saturation) | 1023 | 1023 | tt, ss_hot | schematic, autsac_channel with the logic | 18d43ce |
 | Decision delay on the extracted chain (make drawn delay) | at most 40 ns | 20.72 to 27.58 ns | ff_cold, ss_hot (every corner) | extracted autsac_chain in autsac_channel | make drawn, 18d43ce |
-| tz_ratio and TZ3 shift on the extracted chain (make drawn tztest) | at most 10 %; 15 to 25 mV | 0.44 %; 18.5 to 22.8 mV | ss_cold; ff_hot, ss_cold (every corner) | extracted autsac_chain in autsac_channel | make drawn, 18d43ce |
+| tz_ratio and TZ3 shift on the extracted chain (make drawn tztest) | at most 10 %; 15 to 25 mV | 1.08 %; 18.5 to 22.8 mV | ff_cold; ff_hot, ss_cold (every corner) | extracted autsac_chain in autsac_channel | make drawn tztest, f01000f |
 | Design rules of the drawn chain (chain.toml drc) | no error | none, Magic and KLayout |  | layout, autsac_chain | chain.toml, 18d43ce |
 | Layout against schematic (chain.toml lvs) | match | match |  | layout, autsac_chain | chain.toml, 18d43ce |
 | Stage gains on the chain alone (chain.toml stage_gain1 to 3) | at least 5 | 5.26, 5.23, 5.96 | ss_hot | extracted autsac_chain | chain.toml, 18d43ce |
